@@ -1,0 +1,58 @@
+# gamutphase
+
+An eight-phase injection-locked carrier generator at 3.5 GHz for the low-band impulse-radio UWB
+transmitter of an industrial wireless sensor chip, in IHP SG13G2 (sg13_lv MOS, 1.2 V, 1.08 to
+1.32 V, -40 to 85 C). A four-stage differential negative-skewed ring is locked by injection at the
+eighth subharmonic of a 437.5 MHz reference; eight duty-cycle-correction buffers square its
+phases; a two-level 8:1 selector picks one, a tapered driver feeds the PA gate (250 fF), and a
+TSPC /8 prescaler gives the calibration logic its count. It wakes, locks and sleeps around every
+burst.
+
+```
+ refclk ---> [injgen] --inj_p/inj_n, run--> +------------------ core ------------------+
+ 437.5 MHz   latch-gated refclk,            | [inj_sw] on stage 0, dummies on 1..3       |
+             a pulse per rising edge,       | [ring_stage] x4, negative-skewed, parked   |
+             run = ring release             |   until run; ph_r[7:0]                     |
+ code[7:0], fine[4:0] --------------------> | [ring_bank] base + code + fine -> vring    |
+                                            | [dcc_buf] x8 (ph_r[k], ph_r[k+4]) -> ph[k] |
+                                            +---------------------|----------------------+
+                                                               ph[7:0]
+ sel[2:0] --------------------------------> [phsel] 4:1 even, 4:1 odd, 2:1, retimed selects
+                                               |                     |
+                                            [driver] -> out       [prescaler] /8 -> div8
+                                            (250 fF PA gate)      (to the calibration logic)
+```
+
+STATUS_PARAGRAPH
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all set-up (Python packages from `requirements.txt`, netlists from the xschem
+schematics):
+
+- `make carrier`: the main job. Runs the calibration search on the transistors, then the whole
+  circuit from rest at the end code, at the typical corner, and prints every figure, the phase of
+  each of the eight selects (`phase_sel0_deg` .. `phase_sel7_deg`) and the duty of each buffer.
+- `make test`: the tests. The unit tests of the measurement code (pytest), then the whole sign-off,
+  `signoff run signoff/gamutphase.toml`, which prints `signoff/pending` first.
+
+`signoff` is a tool this project needs (installed on the project's machines, not in this
+repository): it runs the benches at every corner and mismatch sample and holds each figure to the
+locked limits. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that every
+item that failed is listed, with its figure and reason, in `signoff/pending`.
+
+Other targets: `make unit` (pytest only), `make wake-sweep` (en moved across one reference period in
+8 steps at every corner; recorded in `docs/wake-sweep.txt`, not run in CI), `make netlist`.
+
+## Files
+
+`xschem/` leaf schematics (`xschem/gen/` the scripts that wrote them) · `spice/` ring, core,
+gamutphase · `benches/` decks and command benches · `gamutphase/` product code: `measure.py`
+(the measurement definitions), `search.py` (the calibration search rule), `runner.py`,
+`fixture.py` · `signoff/` the configuration, the locked limits (an unchanged copy) and `pending` ·
+`tests/` unit tests, `cases/` (own inputs), `faults/` (planted bugs) · `docs/` datasheet, design
+notes, review table, plots.

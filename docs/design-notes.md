@@ -1,0 +1,91 @@
+# Design notes
+
+Each design failure met, with its cause and fix, in the order met. Figures name the run that made
+them and are schematic simulations (ngspice 45, IHP SG13G2 models, `signoff sim`) unless marked.
+
+## Simulation set-up
+
+1. **Ring period off by 1.5 % with a 10 ps step.** A five-inverter ring read 324.2 ps with a 1 ps
+   step, 329.5 ps with 10 ps (gear). Cause: gear's damping at large steps adds delay. Fix: trap
+   (the default) at a 5 ps step reads 324.6 ps (0.1 % off) at a fifth of the 1 ps cost; every
+   bench uses `.option method=trap` and `.tran 5p`. Run: a 9-device probe deck at tt, before the
+   project's benches existed.
+2. **Cost doubled by reltol = 1e-4.** The probe took 1.2 s of analysis for 10 devices over 10 ns
+   with reltol = 1e-4 (the kit notes' cure for 'timestep too small'), 0.35 s with ngspice's default
+   1e-3 at the same period error: about 3.5 ms of CPU per device per simulated nanosecond. Fix: the
+   default reltol; a bench that meets 'timestep too small' gets the option in its own deck. The
+   whole circuit's measured cost is under R11 below.
+
+## Measurement code
+
+3. **Phase read 0.7 deg off on a carrier straddling the seam.** The first `carrier_phase` took the
+   pulses whose rising edge fell in the reference period; with the +/-10 deg sawtooth of R4 the
+   first pulse of a period started before its refclk edge and was dropped, so seven pulses were
+   averaged. Fix: the window is moved so that its ends fall half a cycle from the signal's own
+   mean pulse centre, and exactly eight pulses are required. Shown by
+   `test_phase_across_the_seam_with_a_sawtooth`.
+
+## Blocks
+
+### Ring and bank
+
+4. **Triode header bank: range against step.** Binary PMOS headers switched fully on cannot give
+   both the 2.5:1 range and steps under 1 % of the carrier: the ring's frequency follows vring
+   (about 10.9 GHz/V x (vring - 0.58 V) at tt), so code 0 must starve the ring (vring near
+   0.78 V) and code 255 must hold it within 100 mV of VDD; with triode units the relative
+   conductance step at the low codes is then large (116 MHz at code 0 to 1 at tt, 174 MHz at
+   fast_cold; f(0) 4.46 GHz at fast_cold). Fix: units that are current sources (saturated, gates on
+   a shared bias from a diode-connected PMOS and an rppd resistor, switched by wide PMOS on the
+   inverted bits), so I(code) is linear: 18.6 MHz worst step at tt, 26 MHz at fast.
+5. **Slow corners short of range with the (VDD - Vsg)/R bias.** That reference gives about 2.2x
+   less current at slow than at fast, so with the unit sized for the fast corners' steps, f(255) is
+   2.95 GHz at slow and 2.75 GHz at slow_cold (vring 0.94 V, 140 mV of headroom unused), against
+   3.85 GHz. See the go/no-go analysis below.
+6. **Wrong ring modes.** A skew PMOS much wider than the input NMOS gave -90 and 135 degree modes:
+   width ratio kept at 1.33. A cross-coupled PMOS of 0.4u let a common-mode (p = n) mode win at low
+   vring (1 GHz at code 0, tt): 3.0u holds 45 +/- 3 degrees down to vring 0.72 V (costs about 7 %
+   of f).
+7. **Garbled release at slow_cold.** The footer (run, a VDD-level signal) turned on 200 ps before
+   the header (runb from a weak inverter on vring), so stage 0 pulled down with no pull-up. Fix:
+   runb from the stage's own inverter on VDD (12u NMOS): both release within about 50 ps.
+8. **Shared footer.** One footer for the four stages is a sneak path (stage 0's outn through its
+   input NMOS, the common tail and the other stages' on input NMOS to their parked outp): the ring
+   parked wrong and ran with p = n. Fix: a footer and header per stage.
+9. **Slow code changes.** An NMOS pass of the bias to the unit gates was barely on with its source
+   near 0.6 V (codes took over 2 ns to act): PMOS switches on the inverted bits. Units of
+   2.4u/0.5u made the bias settle in tens of ns: 0.6u/0.13u units with a 32-unit diode settle in
+   about 1 ns.
+
+### Duty-cycle-correction buffer
+
+10. **First stage biased directly by vdcc: far too steep.** The output duty went from 39 % to 98 %
+    for vdcc 0.60 to 0.65 V at tt, so the loop needed a very weak amplifier, which slewed vdcc
+    from 0 at 8 mV/ns and never settled in 40 ns; a stronger one oscillated. Fix: a first inverter
+    self-biased by a 60 kohm rhigh from its output to its AC-coupled input, so the input sits at
+    its own trip point at every corner; vdcc trims gently through a weak long inverter on n1
+    (69 %/V at tt).
+11. **Filter level.** Equal-size NMOS and PMOS in the filter transmission gates left the filtered
+    level off the true mean of out: a 2.5 % duty error at tt. Fix: PMOS 3x NMOS.
+12. **Mean against crossing.** The loop equalises the means of out and outb; with the out driver
+    at P/N 2 that mean did not match a 50 % crossing at VDD/2 (+0.7 % at tt). Fix: P/N 1.7.
+13. **Wake from vdcc = 0.** Parking vdcc at 0 in sleep cost the whole slew at every wake. Fix: the
+    vdcc capacitor is split, 130 fF to VSS and 120 fF to en, so en's rise lifts vdcc to 0.48 VDD,
+    near its working point: settles in 12 ns at tt, 16 to 27 ns at the fast corners (dcc bench).
+    en then carries about 125 fF a buffer, so gamutphase distributes en through an sg13g2_buf_16.
+14. **Slow corners: no output.** At ss and 1.08 V the self-biased first inverter's output swings
+    only 0.33 to 0.78 V at 3.5 GHz and the chain does not reach full swing; vdcc hunts with a period
+    of about 10 ns. A wider first stage with a larger coupling capacitor toggles at slow but loads
+    each ring phase with about 3 fF at fast. Open (pending).
+
+### Selector, prescaler and driver
+
+15. **Tri-state selectors too slow.** Clocked-CMOS tri-states sharing a node (four, then two)
+    lost the swing at 3.5 GHz even at tt (effective fanout near 5). Fix: a tree of NAND2 2:1
+    multiplexers, the last NAND2 with split NMOS stacks so both inputs see one delay.
+16. **Select lines.** A select change took about 1.2 ns to settle through weak buffers: stronger
+    select buffers.
+17. **Driver duty.** +6 % duty at tt from a last stage with P/N 1.5 and a weak NAND PMOS: P/N 1.35
+    and 1.3; a taper of 2.5 lost the swing at slow: taper 1.7.
+18. **Slow corners.** Through the ten selector gates and six driver stages the output duty depends
+    on the select at slow (53 % at select 0, 33 % at select 3) and narrow pulses collapse; the
+    prescaler fails above 3.5 GHz at slow. Open (pending).
