@@ -4,22 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {inj_sw: transmission gate across one stage's differential (outp to outn). inj_p high / inj_n low during the injection pulse pulls the pair to its crossing. Dummy: inj_p = VSS, inj_n = VDD (same load on every stage).} -400 -800 0 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -560 0 0 {name=p3 lab=inj_p}
-C {ipin.sym} -400 -540 0 0 {name=p4 lab=inj_n}
-C {iopin.sym} -400 -520 0 0 {name=p5 lab=outp}
-C {iopin.sym} -400 -500 0 0 {name=p6 lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS 3.0u: its strength against the stage sets the phase pull per pulse (lock range)} -60 50 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outp}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inj_p}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=outn}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS 4.0u: conducts near vring where the NMOS is weak} 140 50 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=outn}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=inj_n}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=outp}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
+T {Written by xschem/gen/ring.py: edit that script, not this file.} -500 -900 0 0 0 0.2 0.2 {}
+T {inj_sw: transmission gate across one stage's differential (outp to outn). inj_p high / inj_n low during the injection pulse pulls the pair to its crossing. Dummy: inj_p = VSS, inj_n = VDD (same load on every stage).} -500 -800 0 0 0 0.25 0.25 {}
+C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -500 -340 0 0 {name=p3 lab=inj_p}
+C {ipin.sym} -500 -310 0 0 {name=p4 lab=inj_n}
+C {iopin.sym} -500 -280 0 0 {name=p5 lab=outp}
+C {iopin.sym} -500 -250 0 0 {name=p6 lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS 3.0u: its strength against the stage sets the phase pull per pulse (lock range)} -60 250 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 170 0 0 {name=l1 lab=outp}
+C {lab_pin.sym} -20 200 0 0 {name=l2 lab=inj_p}
+C {lab_pin.sym} 20 230 0 0 {name=l3 lab=outn}
+C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MP l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS 4.0u: conducts near vring where the NMOS is weak} 240 250 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 170 0 0 {name=l5 lab=outn}
+C {lab_pin.sym} 280 200 0 0 {name=l6 lab=inj_n}
+C {lab_pin.sym} 320 230 0 0 {name=l7 lab=outp}
+C {lab_pin.sym} 320 200 0 0 {name=l8 lab=VDD}

@@ -89,3 +89,44 @@ them and are schematic simulations (ngspice 45, IHP SG13G2 models, `signoff sim`
 18. **Slow corners.** Through the ten selector gates and six driver stages the output duty depends
     on the select at slow (53 % at select 0, 33 % at select 3) and narrow pulses collapse; the
     prescaler fails above 3.5 GHz at slow. Open (pending).
+19. **Ring jumps to a 5 GHz mode under strong injection.** A wider injection switch (5u/7u,
+    8u/11u) or a longer pulse (113 to 185 ps) knocked the ring into a mode near 5 GHz at -1.6 %
+    detuning, and loaded it (-6 % and -13 % of f). Kept: switch 3u/4u, pulse 67 to 157 ps
+    (fast_cold to slow). The lock range is then lopsided and short of +/-2 % (block bench: at
+    fast, code 20, +2 % locks and -2 % slips; at tt, -1 % already jumps to the 5 GHz mode). Open
+    (pending): the whole-circuit runs at tt lock at the searched codes (carrier bench).
+20. **Injection pulse a runt at slow_cold.** The pulse came from a three-high NAND3 with inj_en,
+    too slow there (inj_p peaked at 0.45 V). Fix: the pulse from NAND2(a1, a2) of the gated
+    refclk and its delayed copy, masked by inj_en in a second NAND2: full swing at every corner.
+21. **Fine bits fed from the logic pins.** To stay in a device budget the first bank fed the fine
+    units from the f[4:0] pins themselves, so the logic's outputs would have supplied the ring.
+    Fix: fine units fed from VDD through switches like the code units, the lower bits lengthened
+    (0.4, 0.3, 0.28u) so each bit outweighs the sum of those below (monotonic word).
+
+## Go/no-go at the slow corners (review finding R1)
+
+The block runs of the ring with its bank (range bench of the ring's designer, schematic, fine = 16,
+3 fF of DCC load per phase) give f(255) = 3.42 GHz at slow and 3.42 GHz at slow_cold against the
+row's 3.85 GHz (budget 4.0), with vring at 1.0 V on the 1.08 V supply: the bank has used its
+headroom, and the loaded stage delay at the top code is 1/(8 x 3.42 GHz) = 36.5 ps against the
+31 ps budget. At tt the same ring spans 2.09 to 5.28 GHz and at fast 2.91 to 7.24 GHz. The
+sign-off figures at every corner are in the README's table (range bench).
+
+Why: (a) every stage carries a series footer and header (120u each, gate run/runb) in its pull-down
+and pull-up paths, for the parked start; at 2x the input width they cost about 25 % of f, at 5x
+still about 10 %; (b) the cross-coupled PMOS (3u), needed against a common-mode mode at low vring,
+costs about 7 %; (c) each phase node carries two DCC inputs (1.5 fF each), the injection switch or
+dummy (3u/4u) and about 1 fF of wire; (d) the (VDD - Vsg)/R bias gives 2.3x more unit current at
+fast than at slow_cold, so the base and unit sized for fast f(0) <= 3.15 GHz and 35 MHz steps
+leave the slow corners short of current at the low codes (no oscillation below vring 0.8 to
+0.84 V at codes 0 to 31) as well as at the top.
+
+What the next circuit changes: (1) take the park devices out of the signal path: park with small
+parallel devices on the outputs and release by the supply (vring switched by the bank's own
+switches), so the stage's pull-down is the input NMOS alone; (2) re-size the stage at ss, 85 C for
+31 ps with its real loads, and weaken the cross-coupled pair once (1) removes the common-mode mode
+that it was fighting; (3) a bias whose unit current does not fall at slow (threshold-referenced,
+with a start-up device and the vbp node outside its loop; a first try relaxation-oscillated), so
+that the base can rise at slow without pushing f(0) at fast above 3.15 GHz; (4) a DCC input of
+less than 1.5 fF once the DCC's first stage is reworked for slow (note 14). Until then the slow
+and slow_cold rows stay on the pending list with their figures.

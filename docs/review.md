@@ -20,7 +20,7 @@ named bench or test was executed on this schematic; the figures are in the READM
 | R10 | Phase budget re-split to 5.2 deg; steps measured where they are widest. | `range` prints steps at codes 0-4, at every coarse carry, around 3.5 GHz and at the top. The make target that runs `carrier` at codes c, c-1, c-2 is not built yet. | RUN_R10 |
 | R11 | CI time budget: measure CPU time per simulated ns. | `carrier` and `range` print CPU seconds per simulated ns (`.option acct`); `.ci/run` prints its wall time; both recorded in `docs/design-notes.md`. | RUN_R11 |
 | R12 | Sleep budget: enter sleep from a running burst, refclk running. | `sleep`: burst, en = 0, refclk running, mean over 20 ns after 200 ns, at every corner. The logic's sleep current from its routed netlist is not built yet. | RUN_R12 |
-| C1 | With inj_en = 0 the ring must still be released, or calibration counts nothing and ends on code 255. | `injgen` derives run from the en-gated reference pulses before inj_en acts; inj_en masks only inj_p and inj_n. The short transistor run of gamutphase with inj_en = 0 that checks div8 is on the pending list. | RUN_C1 |
+| C1 | With inj_en = 0 the ring must still be released, or calibration counts nothing and ends on code 255. | `injgen` derives run from the en-gated reference pulses before inj_en acts; inj_en masks only inj_p and inj_n. `range` runs the whole circuit with inj_en = 0 at codes 0 and 255: it exits non-zero if run never rises, and checks div8 = 8 ring periods at code 255. | RUN_C1 |
 | C2 | Logic flops clocked in sleep would exceed 10 uA, and the sleep bench omits the logic. | Logic not built yet: its description (pending list) stops refclk to every logic flop, code register included, at one clock gate that the wake request opens asynchronously, and adds the routed logic's sleep current, refclk running, to `idd_ua`. | not built yet (listed) |
 | C3 | A sticky bit 7 set at 128 rejects a count of 128, which the rule keeps. | Logic not built yet: its description (pending list) swallows the first div8 edge of each window so bit 7 sets on edge 129, and checks the RTL's end code against `gamutphase/search.py` with counts of 128 and 129. The rule itself is tested (`tests/test_search.py`). | not built yet (listed) |
 | C4 | The phase row must be measured at both end codes when they differ. | `carrier` simulates the locked run at each distinct end code of the floor and ceil searches and prints the worse `phase_dev_deg` and every `duty_pct` from both. | RUN_C4 |

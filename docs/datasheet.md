@@ -1,0 +1,49 @@
+# gamutphase datasheet (first cut, schematic)
+
+Eight-phase injection-locked carrier generator, 3.5 GHz (8 x 437.5 MHz), IHP SG13G2 sg13_lv MOS,
+VDD 1.2 V (1.08 to 1.32 V), -40 to 85 C. Every figure here is a schematic simulation (ngspice 45,
+the kit's PSP models, estimated wire loads as `cap_cpara`) from the sign-off run named in
+SIGNOFF_RUN; none is from an extracted layout (the core is not drawn yet) or from the model (not
+built yet).
+
+## Pins of `gamutphase`
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V |
+| en | in | 1: wake (banks, ring, buffers, selector, driver); 0: sleep, every block off, out low |
+| inj_en | in | 1: injection on (burst); 0: free-running ring for the calibration count |
+| refclk | in | 437.5 MHz reference; runs in sleep too, stopped inside at injgen's gating latch |
+| c0..c7 | in | frequency code {coarse[2:0], medium[4:0]}, one binary word, c7 the MSB |
+| f0..f4 | in | fine code, held at 16 (mid-scale) in use |
+| s0..s2 | in | select: out carries ph[sel], ph[k] at k x 45 degrees |
+| out | out | the selected carrier into the PA gate (250 fF) |
+| div8 | out | the selected carrier / 8, for the calibration counter |
+
+## Operation
+
+1. Sleep (en = 0): no static path; refclk keeps running and stops at injgen's latch.
+2. Calibrate: en = 1, inj_en = 0, fine = 16. injgen still releases the ring (run) one reference
+   period after en; the logic counts div8 over 128 reference cycles for each of 8 trials and keeps
+   a bit when the count is 128 or less (`gamutphase/search.py`).
+3. Burst: en = 1, inj_en = 1 at the stored code; run rises at the end of the first injection pulse
+   one reference period after en, the ring starts from its parked state in phase with the
+   injection, and the eight phases settle; sel picks the phase.
+4. Back to sleep at any time.
+
+## Figures
+
+FIGURE_TABLE
+
+## Plots
+
+- `range.png`: free-running frequency against code at each corner (range bench).
+- `phase-duty.png`: deviation of the eight selected phases from the 45-degree grid and the duty of
+  every buffer, at each corner (carrier bench).
+
+Both are written by `docs/plots.py` from the sign-off run's logs.
+
+## Not in this cut
+
+The calibration logic, the real-number model, the drawn core and the stretch noise estimate are
+not built; `signoff/pending` lists them with every unmet figure.
