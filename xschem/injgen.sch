@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Written by xschem/gen/ring.py: edit that script, not this file.} -500 -900 0 0 0 0.2 0.2 {}
-T {injgen: refclk -> PMOS pass latch MPX (transparent while refclk is low, D = en) -> NAND MN1/MP1 (gckb) -> inverter chain a1..a4; pb = NAND2(a1, a2): a pulse of one inverter delay per rising edge; then masked: inj_n = NAND2(NOT pb, inj_en). run: three set-latches (reset by en = 0): A set by a3 (end of pulse 1), B set by A & a4 (refclk low after it), R set by B & a3 (end of pulse 2, the first pulse one full period after en). run does not depend on inj_en. en = 0: x = 0 holds gckb high, refclk toggles only gates (no VDD current).} -500 -800 0 0 0 0.25 0.25 {}
+T {injgen: refclk -> PMOS pass latch MPX (transparent while refclk is low, D = en) -> NAND MN1/MP1 (gckb) -> inverter chain a1..a4; pb = NAND2(a1, a2): a pulse of one inverter delay per rising edge; then masked: inj_n = NAND2(NOT pb, inj_en). run: three set-latches (reset by en = 0): A set by a3 (end of pulse 1), B set by A & a4 (refclk low after it), R set by B & a3 & pbd (end of pulse 2, the first pulse one full period after en, once the pulse has left the switch). run does not depend on inj_en. en = 0: x = 0 holds gckb high, refclk toggles only gates (no VDD current).} -500 -800 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -500 -340 0 0 {name=p3 lab=en}
@@ -237,42 +237,68 @@ C {lab_pin.sym} 20 1870 0 0 {name=l161 lab=sb}
 C {lab_pin.sym} -20 1900 0 0 {name=l162 lab=qb}
 C {lab_pin.sym} 20 1930 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 20 1900 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1900 0 0 {name=MPRr l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch r reset (en = 0: s high, q low)} 240 1950 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1900 0 0 {name=MPD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pbd: the pulse's end (pb rising) two gates late, as late as inj_p's end (pb -> pp -> inj_n -> inj_p), so run never rises while the switch still shorts stage 0} 240 1950 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 1870 0 0 {name=l165 lab=VDD}
-C {lab_pin.sym} 280 1900 0 0 {name=l166 lab=en}
-C {lab_pin.sym} 320 1930 0 0 {name=l167 lab=sr}
+C {lab_pin.sym} 280 1900 0 0 {name=l166 lab=pb}
+C {lab_pin.sym} 320 1930 0 0 {name=l167 lab=pbn}
 C {lab_pin.sym} 320 1900 0 0 {name=l168 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=MNSr0 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {set stack} 540 1950 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 1870 0 0 {name=l169 lab=sr}
-C {lab_pin.sym} 580 1900 0 0 {name=l170 lab=a3}
-C {lab_pin.sym} 620 1930 0 0 {name=l171 lab=tr0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=MND1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1870 0 0 {name=l169 lab=pbn}
+C {lab_pin.sym} 580 1900 0 0 {name=l170 lab=pb}
+C {lab_pin.sym} 620 1930 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 620 1900 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MNSr1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1870 0 0 {name=l173 lab=tr0}
-C {lab_pin.sym} 880 1900 0 0 {name=l174 lab=qb}
-C {lab_pin.sym} 920 1930 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 920 1900 0 0 {name=l176 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MPOr l=0.13u w=24.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output inverter 24.0u/12.0u: drives run (~0.7 pF: 4 footers of 120u and the runb inverters)} 1140 1950 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 1870 0 0 {name=l177 lab=VDD}
-C {lab_pin.sym} 1180 1900 0 0 {name=l178 lab=sr}
-C {lab_pin.sym} 1220 1930 0 0 {name=l179 lab=run}
-C {lab_pin.sym} 1220 1900 0 0 {name=l180 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1900 0 0 {name=MNOr l=0.13u w=12.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1870 0 0 {name=l181 lab=run}
-C {lab_pin.sym} 1480 1900 0 0 {name=l182 lab=sr}
-C {lab_pin.sym} 1520 1930 0 0 {name=l183 lab=VSS}
-C {lab_pin.sym} 1520 1900 0 0 {name=l184 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1900 0 0 {name=MPKr l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak keeper (set and reset overpower it)} 1740 1950 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1820 1870 0 0 {name=l185 lab=VDD}
-C {lab_pin.sym} 1780 1900 0 0 {name=l186 lab=run}
-C {lab_pin.sym} 1820 1930 0 0 {name=l187 lab=sr}
-C {lab_pin.sym} 1820 1900 0 0 {name=l188 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1900 0 0 {name=MNKr l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1870 0 0 {name=l189 lab=sr}
-C {lab_pin.sym} 2080 1900 0 0 {name=l190 lab=run}
-C {lab_pin.sym} 2120 1930 0 0 {name=l191 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MPD2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1870 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 880 1900 0 0 {name=l174 lab=pbn}
+C {lab_pin.sym} 920 1930 0 0 {name=l175 lab=pbd}
+C {lab_pin.sym} 920 1900 0 0 {name=l176 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MND2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1870 0 0 {name=l177 lab=pbd}
+C {lab_pin.sym} 1180 1900 0 0 {name=l178 lab=pbn}
+C {lab_pin.sym} 1220 1930 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 1220 1900 0 0 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1900 0 0 {name=MPRr l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch r reset (en = 0: s high, q low)} 1440 1950 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 1870 0 0 {name=l181 lab=VDD}
+C {lab_pin.sym} 1480 1900 0 0 {name=l182 lab=en}
+C {lab_pin.sym} 1520 1930 0 0 {name=l183 lab=sr}
+C {lab_pin.sym} 1520 1900 0 0 {name=l184 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1900 0 0 {name=MNSr0 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set stack} 1740 1950 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 1870 0 0 {name=l185 lab=sr}
+C {lab_pin.sym} 1780 1900 0 0 {name=l186 lab=a3}
+C {lab_pin.sym} 1820 1930 0 0 {name=l187 lab=tr0}
+C {lab_pin.sym} 1820 1900 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1900 0 0 {name=MNSr1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1870 0 0 {name=l189 lab=tr0}
+C {lab_pin.sym} 2080 1900 0 0 {name=l190 lab=qb}
+C {lab_pin.sym} 2120 1930 0 0 {name=l191 lab=tr1}
 C {lab_pin.sym} 2120 1900 0 0 {name=l192 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=MNSr2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2210 0 0 {name=l193 lab=tr1}
+C {lab_pin.sym} -20 2240 0 0 {name=l194 lab=pbd}
+C {lab_pin.sym} 20 2270 0 0 {name=l195 lab=VSS}
+C {lab_pin.sym} 20 2240 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2240 0 0 {name=MPOr l=0.13u w=24.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output inverter 24.0u/12.0u: drives run (~0.7 pF: 4 footers of 120u and the runb inverters)} 240 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 2210 0 0 {name=l197 lab=VDD}
+C {lab_pin.sym} 280 2240 0 0 {name=l198 lab=sr}
+C {lab_pin.sym} 320 2270 0 0 {name=l199 lab=run}
+C {lab_pin.sym} 320 2240 0 0 {name=l200 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2240 0 0 {name=MNOr l=0.13u w=12.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2210 0 0 {name=l201 lab=run}
+C {lab_pin.sym} 580 2240 0 0 {name=l202 lab=sr}
+C {lab_pin.sym} 620 2270 0 0 {name=l203 lab=VSS}
+C {lab_pin.sym} 620 2240 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2240 0 0 {name=MPKr l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper (set and reset overpower it)} 840 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2210 0 0 {name=l205 lab=VDD}
+C {lab_pin.sym} 880 2240 0 0 {name=l206 lab=run}
+C {lab_pin.sym} 920 2270 0 0 {name=l207 lab=sr}
+C {lab_pin.sym} 920 2240 0 0 {name=l208 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2240 0 0 {name=MNKr l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2210 0 0 {name=l209 lab=sr}
+C {lab_pin.sym} 1180 2240 0 0 {name=l210 lab=run}
+C {lab_pin.sym} 1220 2270 0 0 {name=l211 lab=VSS}
+C {lab_pin.sym} 1220 2240 0 0 {name=l212 lab=VSS}

@@ -84,7 +84,7 @@ s = Sch("ring.py")
 s.text("injgen: refclk -> PMOS pass latch MPX (transparent while refclk is low, D = en) -> NAND MN1/MP1 (gckb) -> "
        "inverter chain a1..a4; pb = NAND2(a1, a2): a pulse of one inverter delay per rising edge; then masked: inj_n = NAND2(NOT pb, inj_en). "
        "run: three set-latches (reset by en = 0): A set by a3 (end of pulse 1), B set by A & a4 (refclk low after it), "
-       "R set by B & a3 (end of pulse 2, the first pulse one full period after en). run does not depend on inj_en. "
+       "R set by B & a3 & pbd (end of pulse 2, the first pulse one full period after en, once the pulse has left the switch). run does not depend on inj_en. "
        "en = 0: x = 0 holds gckb high, refclk toggles only gates (no VDD current).")
 s.pins([("io","VDD"),("io","VSS"),("i","en"),("i","inj_en"),("i","refclk"),
         ("o","inj_p"),("o","inj_n"),("o","run")])
@@ -130,5 +130,7 @@ def latch(nm, sets, q, wo_p=0.6, wo_n=0.3, ws=0.6, ng=1):
     s.mos("nmos", "MNK"+nm, sn, q, "VSS", 0.15, l=0.5)
 latch("a",["a3"],"qa")
 latch("b",["a4","qa"],"qb")
-latch("r",["a3","qb"],"run",P['wrp'],P['wrp']/2,ws=2.0,ng=4)
+inv("D1", "pb", "pbn", note="pbd: the pulse's end (pb rising) two gates late, as late as inj_p's end (pb -> pp -> inj_n -> inj_p), so run never rises while the switch still shorts stage 0")
+inv("D2", "pbn", "pbd")
+latch("r",["a3","qb","pbd"],"run",P['wrp'],P['wrp']/2,ws=2.0,ng=4)
 s.write(X+"injgen.sch")

@@ -130,3 +130,12 @@ with a start-up device and the vbp node outside its loop; a first try relaxation
 that the base can rise at slow without pushing f(0) at fast above 3.15 GHz; (4) a DCC input of
 less than 1.5 fF once the DCC's first stage is reworked for slow (note 14). Until then the slow
 and slow_cold rows stay on the pending list with their figures.
+22. **Ring started in its common-mode (p = n) mode from injgen's run.** With the pulse made by
+    NAND2(a1, a2), an inverter and the inj_en mask NAND2, the end of inj_p came four gates after
+    a2, but run still rose three gates after it: run released the ring while the switch still
+    pulled stage 0's outputs together, and the whole circuit ran at 2.57 GHz with ph0 and ph4 in
+    phase (carrier bench at tt, code 68: wake 100 ns, no lock). The free-running runs, with run
+    from a bench buffer, had not shown it. Fix: the run latch is also set by pbd, the pulse's end
+    two gates late (as late as inj_p's); the same run then reaches 3.46 GHz at 20 ns in the
+    45-degree mode (ph1 at 42 deg, ph4 at 192 deg from ph0) on its way to lock. run still does not
+    depend on inj_en.
