@@ -137,5 +137,5 @@ if __name__ == "__main__":
     try:
         main()
     except (runner.RunError, m.MeasureError, search.SearchError) as error:
-        print(f"carrier: {error}", file=sys.stderr)
+        print(f"carrier: FAILED: {error}", file=sys.stderr)
         sys.exit(1)

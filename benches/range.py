@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gamutphase import fixture as fx  # noqa: E402
 from gamutphase import measure as m  # noqa: E402
 from gamutphase import runner  # noqa: E402
-from gamutphase.freerun import FreeRunning  # noqa: E402
+from gamutphase.freerun import FreeRunning, ring_edges  # noqa: E402
 
 STEP_PS = 5
 CARRIER = 8 * fx.F_REF
@@ -30,10 +30,10 @@ PHR = [f"v(xdut.xcore.phr{k})" for k in range(8)]
 
 def div8_ratio(data, mid, stop):
     """div8's period over the ring's, in the last 12 ns of the record."""
-    ring_edges = m.crossings(*data["v(xdut.ph0)"], mid, "rise")
+    ring = ring_edges(*data["v(xdut.xcore.phr0)"], stop)
     div_edges = m.crossings(*data["v(div8)"], mid, "rise")
     div_edges = m.need(div_edges[div_edges > stop - 12e-9], 3, "div8 in the last 12 ns")
-    late = ring_edges[ring_edges > div_edges[0]]
+    late = ring[ring > div_edges[0]]
     m.need(late, 9, "ring edges in the last 12 ns")
     return ((div_edges[-1] - div_edges[0]) / (len(div_edges) - 1)) / ((late[-1] - late[0]) / (len(late) - 1))
 
@@ -48,7 +48,7 @@ def main():
     # Codes 0 and 255 run the whole circuit as the calibration does (inj_en = 0): injgen must still
     # raise run (second-review case C1), the ring start in its 45-degree mode, and div8 count it.
     for code in (0, 255):
-        vectors = ["v(xdut.run)", "v(xdut.ph0)", "v(div8)", *PHR]
+        vectors = ["v(xdut.run)", "v(div8)", *PHR]
         data = session.run(f"long{code:03d}", fx.calibrating(code, vdd, LONG_STOP, STEP_PS), vectors, LONG_STOP * 1e9)
         t_run = m.need(m.crossings(*data["v(xdut.run)"], mid, "rise"), 1, "run with inj_en = 0")[0]
         # ph_r swings 0..vring: take each node's crossings at the middle of its own settled swing.
@@ -68,14 +68,24 @@ def main():
             except m.MeasureError as error:
                 ratio = error
 
-    # every frequency from the same free-running run, so that steps compare like with like
+    # every frequency from the same free-running run, so that steps compare like with like; a code
+    # whose ring does not run is reported and gets no figure (f_low_ghz, f_high_ghz or a step)
+    dead = []
+
+    def measure(code):
+        try:
+            short(code)
+        except m.MeasureError as error:
+            dead.append(code)
+            print(f"range: code {code}: no free-running frequency: {error}", file=sys.stderr)
+
     for code in (0, 1, 2, 3, 4):
-        short(code)
+        measure(code)
     for carry in range(32, 256, 32):
-        short(carry - 1)
-        short(carry)
+        measure(carry - 1)
+        measure(carry)
     for code in (253, 254, 255):
-        short(code)
+        measure(code)
     freq = short.cache
     # the codes around 3.5 GHz, found from the frequencies known so far (monotonic in code)
     known = sorted(freq.items())
@@ -84,7 +94,7 @@ def main():
     near = int(round(np.interp(CARRIER, values, codes))) if monotonic else None
     for code in (near - 1, near, near + 1) if monotonic else ():
         if 0 <= code <= 255:
-            short(code)
+            measure(code)
 
     steps = []
     for code in sorted(freq):
@@ -96,25 +106,29 @@ def main():
         print(f"step_code{code}_pct = {step:.4f}")
     if not monotonic or any(step <= 0 for step, _ in steps):
         raise m.MeasureError("the frequency is not monotonic in the code: a medium step does not raise it")
-    print(f"f_low_ghz = {freq[0] / 1e9:.4f}")
-    print(f"f_high_ghz = {freq[255] / 1e9:.4f}")
-    print(f"step_pct = {max(step for step, _ in steps):.4f}")
-    print(f"step_near_carrier_pct = {max(step for step, code in steps if abs(code - near) <= 1):.4f}")
+    for code, name in ((0, "f_low_ghz"), (255, "f_high_ghz")):
+        if code in freq:
+            print(f"{name} = {freq[code] / 1e9:.4f}")
+    if steps and not dead:
+        print(f"step_pct = {max(step for step, _ in steps):.4f}")
+    near_steps = [step for step, code in steps if near is not None and abs(code - near) <= 1]
+    if near_steps:
+        print(f"step_near_carrier_pct = {max(near_steps):.4f}")
     if None not in starts:
         print(f"start_ns = {max(starts) * 1e9:.3f}")
     print(f"cost_cpu_s_per_ns = {session.cost():.3f}")
     # R2: div8 must count 8 ring periods at the top code, or the calibration miscounts there. The
     # check comes last, so that every figure above is printed; a miss fails the whole bench.
     if isinstance(ratio, m.MeasureError):
-        raise m.MeasureError(f"div8 at code 255 (f = {freq[255] / 1e9:.3f} GHz): {ratio}")
+        raise m.MeasureError(f"div8 at code 255: {ratio}")
     print(f"div8_ratio = {ratio:.4f}")
     if abs(ratio - 8) > 0.01:
-        raise m.MeasureError(f"div8 runs at 1/{ratio:.3f} of the ring at code 255 ({freq[255] / 1e9:.3f} GHz), not 1/8")
+        raise m.MeasureError(f"div8 runs at 1/{ratio:.3f} of the ring at code 255, not 1/8")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (runner.RunError, m.MeasureError) as error:
-        print(f"range: {error}", file=sys.stderr)
+        print(f"range: FAILED: {error}", file=sys.stderr)
         sys.exit(1)

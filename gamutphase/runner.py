@@ -50,15 +50,19 @@ class Session:
         """Run a deck body; return {vector: (t, v)} from its wrdata file. Every vector must be there.
 
         A run that stops on 'timestep too small' is run once more with gear integration and
-        reltol = 1e-4 (the kit's known cure), and says so on stderr.
+        reltol = 1e-4 (the kit's known cure), starting from all nodes at 0 V (uic) in place of an
+        operating point that does not converge (met at slow_cold: an inner node of a cold
+        standard cell); every bench starts in sleep, so the first nanosecond settles it. It says
+        so on stderr.
         """
         try:
             return self._run(name, body, vectors, tstop_ns)
         except RunError as error:
             if "timestep too small" not in str(error).lower():
                 raise
-            print(f"{name}: {error}; run again with method=gear reltol=1e-4", file=sys.stderr)
-            return self._run(name + "_gear", body.replace("method=trap", "method=gear reltol=1e-4"), vectors, tstop_ns)
+            print(f"{name}: {error}; run again with method=gear reltol=1e-4 from 0 V (uic)", file=sys.stderr)
+            retry = re.sub(r"(?m)^(\.tran .*)$", r"\1 uic", body.replace("method=trap", "method=gear reltol=1e-4"))
+            return self._run(name + "_gear", retry, vectors, tstop_ns)
 
     def _run(self, name, body, vectors, tstop_ns):
         data = self.folder / f"{name}.dat"

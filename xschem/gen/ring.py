@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sch import Sch  # noqa: E402
 
 P = dict(wn=9.0, wp=12.0, wl=3.0, wf=120.0, wh=120.0, wk=1.0, wni=12.0, cw="1f",
-         rl=3.0, wu=2.4, lu=0.26, mbase=56, mref=32, rw=1.0, wsw=4.8, lfine=[0.4, 0.3, 0.28, 0.26, 0.26],
-         wsn=3.0, wsp=4.0, wrp=24.0, wc=1.0, wg=3.0, lc=0.13, wip=4.0, wdl="0.5")
+         wu=0.6, lu=0.13, mbase=64, mref=32, rl=4.0, rw=1.0,
+         wsn=3.0, wsp=4.0, wrp=24.0, wc=0.8, wg=3.0, lc=0.25, wip=4.0, wdl="0.5")
 X = "xschem/"
 
 # ---------------- ring_stage ----------------
@@ -38,36 +38,34 @@ s.write(X+"ring_stage.sch")
 
 # ---------------- ring_bank ----------------
 s = Sch("ring.py")
-wu, lu, wsw = P['wu'], P['lu'], P['wsw']
+wu, lu = P['wu'], P['lu']
 s.text("ring_bank: current-source bank VDD -> vring. Every unit is a PMOS current source (wu/lu) on vbp: "
-       "I(code) = I_base + (code + fine/16) x I_u, linear, so the steps are even. vbp comes from the diode MPD "
-       "and the rppd RREF: I_ref = (VDD - Vsg)/R, which gives about 2.3x more unit current at fast than at slow_cold "
-       "(threshold-referenced and peaking sources were tried and dropped: see docs/design-notes.md). The units are wide (low overdrive), so they stay saturated with "
-       "only ~80 mV across them: at slow (1.08 V) the top code needs vring near 1.0 V (0.6u units lost half their current "
-       "there, f(255) 2.75 GHz at slow_cold). Code and fine units are fed from VDD through a PMOS switch on the inverted bit (switch on the VDD side, unit drain on vring); "
-       "every unit is fed from VDD (no current from the logic pins). en = 0: MNEN opens both reference paths to VSS, MPVB "
+       "I(code) = I_base + (code + fine/16) x I_u, linear, so the steps are even. vbp comes from the diode MPD and the "
+       "rppd resistor RREF: I_ref = (VDD - Vsg)/R (a threshold-referenced loop was tried: without a start-up circuit, beyond "
+       "the device budget, it fell back to its zero state). Code and fine bits reach vring through a PMOS switch on the "
+       "inverted bit, every unit fed from VDD. en = 0: MNEN opens the only path to VSS, MPVB "
        "holds vbp at VDD (every source off), MNPD (gate enb) holds vring at VSS.")
 s.pins([("io","VDD"),("io","VSS"),("i","en")] + [("i",f"c{k}") for k in range(8)] +
        [("i",f"f{k}") for k in range(5)] + [("io","vring")])
-s.mos("pmos", "MPD", "vbp", "vbp", "VDD", wu, l=lu, m=P['mref'], note=f"reference diode, {P['mref']} units ({wu}u/{lu}u: L 0.26u keeps the units near saturation with 80 mV across them at the slow top code; 4.8u wide units slowed vbp to 4.5 ns after en): I_u = I_ref/{P['mref']}")
-s.res("rppd", "RREF", "vbp", "vr", l=P['rl'], w=P['rw'], note=f"rppd {P['rw']}u x {P['rl']}u: I_ref = (VDD - Vsg)/R, starts by itself, nearly flat in temperature; unit 8.6 / 14 / 20 uA at slow_cold / tt / fast (steps <= 33 MHz at fast)")
+s.mos("pmos", "MPD", "vbp", "vbp", "VDD", wu, l=lu, m=P['mref'], note=f"reference diode, {P['mref']} units: I_u = I_ref/{P['mref']}; large, so vbp settles within ~1 ns of en")
+s.res("rppd", "RREF", "vbp", "vr", l=P['rl'], w=P['rw'], note=f"rppd {P['rw']}u x {P['rl']}u: I_ref = (VDD - Vsg)/R, starts by itself")
 s.mos("nmos", "MNEN", "vr", "en", "VSS", 2.0, note="reference switch: opens the only static path with en = 0")
 s.mos("pmos", "MPVB", "vbp", "en", "VDD", 0.5, note="en = 0: vbp to VDD, every current source hard off")
-s.mos("pmos", "MPBASE", "vring", "vbp", "VDD", wu, l=lu, m=P['mbase'], note=f"base source, {P['mbase']} units: sets f(code 0), 2.9 GHz at fast (limit 3.15)")
+s.mos("pmos", "MPBASE", "vring", "vbp", "VDD", wu, l=lu, m=P['mbase'], note=f"base source, {P['mbase']} units: sets f(code 0)")
 s.mos("pmos", "MPEI", "enb", "en", "VDD", 0.5, note="enb inverter (minimum)")
 s.mos("nmos", "MNEI", "enb", "en", "VSS", 0.3, note="")
-s.mos("nmos", "MNPD", "vring", "enb", "VSS", 1.0, note="en = 0: discharges vring within ~50 ns and holds it at VSS")
+s.mos("nmos", "MNPD", "vring", "enb", "VSS", 1.0, note="en = 0: discharges vring within ~50 ns and holds it at VSS (a 0.15u/10u device gated by vbp left vring at 0.9 V after 60 ns, and the parked footers leaked from it)")
 for k in range(8):
-    s.mos("pmos", f"MPS{k}", f"d{k}", f"b{k}", "VDD", wsw, m=2**k, note=f"switch {wsw}u per unit on the VDD side: small drop (little headroom lost at the top code), and its drain is off vring (less vring capacitance, vring is up sooner after en)")
-    s.mos("pmos", f"MPC{k}", "vring", "vbp", f"d{k}", wu, l=lu, m=2**k, note=f"code bit {k}: {2**k} unit sources")
+    s.mos("pmos", f"MPC{k}", f"d{k}", "vbp", "VDD", wu, l=lu, m=2**k, note=f"code bit {k}: {2**k} unit sources")
+    s.mos("pmos", f"MPS{k}", "vring", f"b{k}", f"d{k}", 2*wu, m=2**k, note=f"switch, 2x unit width: ~15 mV drop, little headroom lost at the top code")
     s.mos("pmos", f"MPI{k}", f"b{k}", f"c{k}", "VDD", 0.5, note=f"c{k} inverter (static code: minimum)")
     s.mos("nmos", f"MNI{k}", f"b{k}", f"c{k}", "VSS", 0.3, note="")
 for k in range(5):
-    fw = round(wu*2**k/16, 3); sw = max(0.15, round(wsw*2**k/16, 3)); fl = P['lfine'][k]
-    s.mos("pmos", f"MPG{k}", f"e{k}", f"g{k}", "VDD", sw, note=f"fine switch {sw}u on the inverted f{k}, VDD side")
-    s.mos("pmos", f"MPF{k}", "vring", "vbp", f"e{k}", fw, l=fl, note=f"fine bit {k}: {2**k}/16 unit ({fw}u/{fl}u: narrow devices carry more per width, so the lower bits are lengthened until each bit exceeds the sum of those below (monotonic word))")
-    s.mos("pmos", f"MPJ{k}", f"g{k}", f"f{k}", "VDD", 0.5, note=f"f{k} inverter (static: minimum)")
-    s.mos("nmos", f"MNJ{k}", f"g{k}", f"f{k}", "VSS", 0.3, note="")
+    fw, fl = [(0.15, 0.52), (0.15, 0.26), (0.15, 0.13), (0.3, 0.13), (0.6, 0.13)][k]
+    s.mos("pmos", f"MPF{k}", f"e{k}", "vbp", "VDD", fw, l=fl, note=f"fine bit {k}: {2**k}/16 unit ({fw}u/{fl}u), fed from VDD like the code units")
+    s.mos("pmos", f"MPG{k}", "vring", f"g{k}", f"e{k}", max(0.3, 2 * fw), note="fine switch on the inverted bit, 2x the source's width" if k == 0 else "")
+    s.mos("pmos", f"MPJ{k}", f"g{k}", f"f{k}", "VDD", 0.5, note=f"f{k} inverter (static: minimum)" if k == 0 else "")
+    s.mos("nmos", f"MNJ{k}", f"g{k}", f"f{k}", "VSS", 0.3)
 s.write(X+"ring_bank.sch")
 
 # ---------------- inj_sw ----------------
@@ -82,9 +80,9 @@ s.write(X+"inj_sw.sch")
 # ---------------- injgen ----------------
 s = Sch("ring.py")
 s.text("injgen: refclk -> PMOS pass latch MPX (transparent while refclk is low, D = en) -> NAND MN1/MP1 (gckb) -> "
-       "inverter chain a1..a4; pb = NAND2(a1, a2): a pulse of one inverter delay per rising edge; then masked: inj_n = NAND2(NOT pb, inj_en). "
+       "inverter chain a1..a4; inj_n = NAND3(a1, a2, inj_en): a pulse of one inverter delay per rising edge. "
        "run: three set-latches (reset by en = 0): A set by a3 (end of pulse 1), B set by A & a4 (refclk low after it), "
-       "R set by B & a3 & pbd (end of pulse 2, the first pulse one full period after en, once the pulse has left the switch). run does not depend on inj_en. "
+       "R set by B & a3 (end of pulse 2, the first pulse one full period after en). run does not depend on inj_en. "
        "en = 0: x = 0 holds gckb high, refclk toggles only gates (no VDD current).")
 s.pins([("io","VDD"),("io","VSS"),("i","en"),("i","inj_en"),("i","refclk"),
         ("o","inj_p"),("o","inj_n"),("o","run")])
@@ -100,20 +98,16 @@ s.mos("pmos", "MP1B", "gckb", "x", "VDD", 1.0)
 s.mos("nmos", "MN1A", "gckb", "refclk", "n1", 1.0)
 s.mos("nmos", "MN1B", "n1", "x", "VSS", 1.0)
 inv("A1","gckb","a1",1.2,0.6,note="a1 = gated refclk")
-inv("A2","a1","a2",P['wc'],P['wc']/2,l=P['lc'],note=f"delay a2 ({P['wc']}u/{P['lc']}u): sets the pulse width, 67..157 ps (fast_cold..slow); 0.8u/0.25u gave 114..212 ps and knocked the ring into a 5 GHz mode, 1.3u/0.13u leaves a runt at slow_cold; a3, a4 time the run latches")
+inv("A2","a1","a2",P['wc'],P['wc']/2,l=P['lc'],note=f"delay a2 ({P['wc']}u/{P['lc']}u): sets the pulse width; a3, a4 time the run latches")
 inv("A3","a2","a3",P['wc'],P['wc']/2)
 inv("A4","a3","a4",P['wc'],P['wc']/2)
-# pulse: pb = NAND2(a1, a2) (low for one a2 delay after each gated refclk rise), pp = NOT pb;
-# mask afterwards: inj_n = NAND2(pp, inj_en), inj_p = NOT inj_n
-s.mos("pmos", "MP3A", "pb", "a1", "VDD", P['wg'], note="pulse NAND2 (a1, a2): a two-high stack is fast enough at slow_cold (the NAND3 with inj_en gave a runt there)")
-s.mos("pmos", "MP3B", "pb", "a2", "VDD", P['wg'])
-s.mos("nmos", "MN3A", "pb", "a1", "n3a", P['wg'])
-s.mos("nmos", "MN3B", "n3a", "a2", "VSS", P['wg'])
-inv("PP","pb","pp",P['wg'],P['wg']/2,note="pp: the pulse, high")
-s.mos("pmos", "MP4A", "inj_n", "pp", "VDD", P['wg'], note="mask NAND2 (pp, inj_en): inj_n low only while pulsing with inj_en = 1; drives the switch PMOS")
-s.mos("pmos", "MP4B", "inj_n", "inj_en", "VDD", P['wg'])
-s.mos("nmos", "MN4A", "inj_n", "pp", "n4a", P['wg'])
-s.mos("nmos", "MN4B", "n4a", "inj_en", "VSS", P['wg'])
+# NAND3 inj_n = !(a1 & a4 & inj_en)
+s.mos("pmos", "MP3A", "inj_n", "a1", "VDD", P['wg'], note="NAND3: inj_n low for a1 & a2 & inj_en (a2 = a1 one delay late): the pulse; drives the switch PMOS")
+s.mos("pmos", "MP3B", "inj_n", "a2", "VDD", P['wg'])
+s.mos("pmos", "MP3C", "inj_n", "inj_en", "VDD", P['wg'])
+s.mos("nmos", "MN3A", "inj_n", "a1", "n3a", P['wg'])
+s.mos("nmos", "MN3B", "n3a", "a2", "n3b", P['wg'])
+s.mos("nmos", "MN3C", "n3b", "inj_en", "VSS", P['wg'])
 inv("IP","inj_n","inj_p",P["wip"],P["wip"]/2,note="inj_p drives the switch NMOS")
 # latch A: sa, qa; set by a3
 def latch(nm, sets, q, wo_p=0.6, wo_n=0.3, ws=0.6, ng=1):
@@ -130,7 +124,5 @@ def latch(nm, sets, q, wo_p=0.6, wo_n=0.3, ws=0.6, ng=1):
     s.mos("nmos", "MNK"+nm, sn, q, "VSS", 0.15, l=0.5)
 latch("a",["a3"],"qa")
 latch("b",["a4","qa"],"qb")
-inv("D1", "pb", "pbn", note="pbd: the pulse's end (pb rising) two gates late, as late as inj_p's end (pb -> pp -> inj_n -> inj_p), so run never rises while the switch still shorts stage 0")
-inv("D2", "pbn", "pbd")
-latch("r",["a3","qb","pbd"],"run",P['wrp'],P['wrp']/2,ws=2.0,ng=4)
+latch("r",["a3","qb"],"run",P['wrp'],P['wrp']/2,ws=2.0,ng=4)
 s.write(X+"injgen.sch")

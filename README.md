@@ -23,11 +23,20 @@ burst.
                                             (250 fF PA gate)      (to the calibration logic)
 ```
 
-STATUS_PARAGRAPH
+This is the first cut: every analog block on sg13_lv transistors, schematic only. At the typical
+corner the whole circuit wakes, locks and selects its eight phases; the slow corners are short of
+frequency range and the DCC buffers do not run there yet, so those rows stand on the pending list
+with their figures. The calibration logic, the real-number model, the drawn core and the noise
+estimate are not built yet (`signoff/pending`).
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:begin -->
+<!-- results:end -->
+
+Written by `docs/results.py` from the sign-off run named in its first line; `docs/datasheet.md`
+has the pins, the operation and the same table, and `docs/design-notes.md` the design failures met
+and the go/no-go analysis of the slow corners.
 
 ## Use
 
@@ -50,7 +59,7 @@ Other targets: `make unit` (pytest only), `make wake-sweep` (en moved across one
 
 ## Files
 
-`xschem/` leaf schematics (`xschem/gen/` the scripts that wrote them) · `spice/` ring, core,
+`xschem/` leaf schematics, written by the scripts in `xschem/gen/` (`make schematics`) · `spice/` ring, core,
 gamutphase · `benches/` decks and command benches · `gamutphase/` product code: `measure.py`
 (the measurement definitions), `search.py` (the calibration search rule), `runner.py`,
 `fixture.py` · `signoff/` the configuration, the locked limits (an unchanged copy) and `pending` ·

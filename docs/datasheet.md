@@ -2,8 +2,8 @@
 
 Eight-phase injection-locked carrier generator, 3.5 GHz (8 x 437.5 MHz), IHP SG13G2 sg13_lv MOS,
 VDD 1.2 V (1.08 to 1.32 V), -40 to 85 C. Every figure here is a schematic simulation (ngspice 45,
-the kit's PSP models, estimated wire loads as `cap_cpara`) from the sign-off run named in
-SIGNOFF_RUN; none is from an extracted layout (the core is not drawn yet) or from the model (not
+the kit's PSP models, estimated wire loads as `cap_cpara`) from the sign-off run named above
+the table; none is from an extracted layout (the core is not drawn yet) or from the model (not
 built yet).
 
 ## Pins of `gamutphase`
@@ -33,7 +33,8 @@ built yet).
 
 ## Figures
 
-FIGURE_TABLE
+<!-- results:begin -->
+<!-- results:end -->
 
 ## Plots
 

@@ -95,22 +95,44 @@ them and are schematic simulations (ngspice 45, IHP SG13G2 models, `signoff sim`
     (fast_cold to slow). The lock range is then lopsided and short of +/-2 % (block bench: at
     fast, code 20, +2 % locks and -2 % slips; at tt, -1 % already jumps to the 5 GHz mode). Open
     (pending): the whole-circuit runs at tt lock at the searched codes (carrier bench).
-20. **Injection pulse a runt at slow_cold.** The pulse came from a three-high NAND3 with inj_en,
-    too slow there (inj_p peaked at 0.45 V). Fix: the pulse from NAND2(a1, a2) of the gated
-    refclk and its delayed copy, masked by inj_en in a second NAND2: full swing at every corner.
+20. **Injection pulse a runt at slow_cold.** The pulse comes from a three-high NAND3 with inj_en,
+    too slow there (inj_p peaks at 0.45 V; block bench). A pulse from NAND2(a1, a2), masked by
+    inj_en in a second NAND2, was full swing at every corner, but went with the bank of note 23
+    and was taken back with it; it returns with the next ring (pending).
 21. **Fine bits fed from the logic pins.** To stay in a device budget the first bank fed the fine
     units from the f[4:0] pins themselves, so the logic's outputs would have supplied the ring.
-    Fix: fine units fed from VDD through switches like the code units, the lower bits lengthened
-    (0.4, 0.3, 0.28u) so each bit outweighs the sum of those below (monotonic word).
+    Fix: each fine unit fed from VDD through a PMOS switch on the inverted bit, like the code units
+    (5 inverters and 5 switches more). Fine is held at 16 in every bench; the fine word's
+    monotonicity is not yet shown with this bank.
+
+22. **Ring started in its common-mode (p = n) mode from injgen's run** (with the injgen of note 20,
+    since taken back). With the pulse made by
+    NAND2(a1, a2), an inverter and the inj_en mask NAND2, the end of inj_p came four gates after
+    a2, but run still rose three gates after it: run released the ring while the switch still
+    pulled stage 0's outputs together, and the whole circuit ran at 2.57 GHz with ph0 and ph4 in
+    phase (carrier bench at tt, code 68: wake 100 ns, no lock). The free-running runs, with run
+    from a bench buffer, had not shown it. Fix: the run latch is also set by pbd, the pulse's end
+    two gates late (as late as inj_p's); the same run then reaches 3.46 GHz at 20 ns in the
+    45-degree mode (ph1 at 42 deg, ph4 at 192 deg from ph0) on its way to lock. run still does not
+    depend on inj_en.
+23. **A stiffer bank lost the lock at tt.** A second bank (units 2.4u/0.26u instead of 0.6u/0.13u,
+    base 56 units, switches on the VDD side) reached 3.42 GHz at slow (block bench) against
+    2.95 GHz, but in the whole circuit the ring did not lock at tt: at code 69 (+0.41 %) it ran at
+    2.6 GHz in its common-mode mode after the first injections (carrier bench, tt; wake 100 ns,
+    lock_ppm 321782), and six of eight mismatch samples at tt did not lock either. The first bank
+    locks at tt (code 125: lock 0.24 ppm, wake 21 ns, phase deviation 1.7 deg, duty 49.5 to
+    50.0 %; carrier bench on the same selector, DCC and injgen of note 22's kind). Kept: the first
+    bank with note 21's fine fix and the first injgen. Why the stiffer bank upsets the lock is not
+    found yet (pending: ring-lock-range).
 
 ## Go/no-go at the slow corners (review finding R1)
 
-The block runs of the ring with its bank (range bench of the ring's designer, schematic, fine = 16,
-3 fF of DCC load per phase) give f(255) = 3.42 GHz at slow and 3.42 GHz at slow_cold against the
-row's 3.85 GHz (budget 4.0), with vring at 1.0 V on the 1.08 V supply: the bank has used its
-headroom, and the loaded stage delay at the top code is 1/(8 x 3.42 GHz) = 36.5 ps against the
-31 ps budget. At tt the same ring spans 2.09 to 5.28 GHz and at fast 2.91 to 7.24 GHz. The
-sign-off figures at every corner are in the README's table (range bench).
+Block runs of the ring with its bank (the ring designer's range bench, schematic, fine = 16, 3 fF
+of DCC load per phase) gave f(255) = 2.95 GHz at slow and 2.75 GHz at slow_cold with the kept
+bank, and 3.42 GHz at both with the stiffer bank of note 23, against the row's 3.85 GHz (budget
+4.0); with the stiffer bank vring reached 1.0 V on the 1.08 V supply, so the bank had used its
+headroom, and the loaded stage delay at the top code was 1/(8 x 3.42 GHz) = 36.5 ps against the
+31 ps budget. The sign-off figures at every corner are in the README's table (range bench).
 
 Why: (a) every stage carries a series footer and header (120u each, gate run/runb) in its pull-down
 and pull-up paths, for the parked start; at 2x the input width they cost about 25 % of f, at 5x
@@ -130,12 +152,3 @@ with a start-up device and the vbp node outside its loop; a first try relaxation
 that the base can rise at slow without pushing f(0) at fast above 3.15 GHz; (4) a DCC input of
 less than 1.5 fF once the DCC's first stage is reworked for slow (note 14). Until then the slow
 and slow_cold rows stay on the pending list with their figures.
-22. **Ring started in its common-mode (p = n) mode from injgen's run.** With the pulse made by
-    NAND2(a1, a2), an inverter and the inj_en mask NAND2, the end of inj_p came four gates after
-    a2, but run still rose three gates after it: run released the ring while the switch still
-    pulled stage 0's outputs together, and the whole circuit ran at 2.57 GHz with ph0 and ph4 in
-    phase (carrier bench at tt, code 68: wake 100 ns, no lock). The free-running runs, with run
-    from a bench buffer, had not shown it. Fix: the run latch is also set by pbd, the pulse's end
-    two gates late (as late as inj_p's); the same run then reaches 3.46 GHz at 20 ns in the
-    45-degree mode (ph1 at 42 deg, ph4 at 192 deg from ph0) on its way to lock. run still does not
-    depend on inj_en.
