@@ -22,8 +22,10 @@ xblo lo lo_src vbd 0 sg13g2_buf_1
 xdut VDD 0 en hi refclk lo lo hi lo lo hi hi lo lo lo lo lo hi hi hi lo out div8 gamutphase
 * PA gate load: 25 um2 of sg13_lv NMOS gate, 250 fF of charge over a 0..VDD swing at tt
 xpa 0 out 0 0 sg13_lv_nmos w=12.5u l=2u ng=1 m=1
+* uic: start from 0 V, not from an operating point, which does not converge at slow_cold (ss,
+* -40 C: 'trouble with node refclk'); the circuit starts in sleep and the figure is taken after 200 ns
 .option method=trap
-.tran 5p 220n
+.tran 5p 220n uic
 .meas tran iavg avg i(vdut) from=200n to=220n
 .meas tran idd_ua param='-iavg*1e6'
 .end

@@ -49,7 +49,7 @@ def within(value, row):
 
 
 def limit_text(row):
-    parts = [f">= {row['min']:g}"] * ("min" in row) + [f"<= {row['max']:g}"] * ("max" in row)
+    parts = ([f">= {row['min']:g}"] if "min" in row else []) + ([f"<= {row['max']:g}"] if "max" in row else [])
     return " and ".join(parts) + f" {row['unit']}"
 
 

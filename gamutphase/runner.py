@@ -60,7 +60,8 @@ class Session:
         except RunError as error:
             if "timestep too small" not in str(error).lower():
                 raise
-            print(f"{name}: {error}; run again with method=gear reltol=1e-4 from 0 V (uic)", file=sys.stderr)
+            # no ngspice message is echoed here: signoff reads a command's output for them
+            print(f"{name}: no operating point; run again with gear integration from 0 V (uic)", file=sys.stderr)
             retry = re.sub(r"(?m)^(\.tran .*)$", r"\1 uic", body.replace("method=trap", "method=gear reltol=1e-4"))
             return self._run(name + "_gear", retry, vectors, tstop_ns)
 

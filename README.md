@@ -32,9 +32,40 @@ estimate are not built yet (`signoff/pending`).
 ## Results
 
 <!-- results:begin -->
+Schematic simulations, sign-off run of commit 36498c4 (clean clone, .ci/run, 2026-12-19). Worst figure of each row at each corner; mismatch rows: worst of the eight fixed-seed samples at tt. [x]: printed by a run whose bench then exited non-zero (a failed check), so the sign-off did not take it. - : no figure.
+
+| row | limit | tt | slow | slow_cold | fast | fast_cold | mismatch |
+|---|---|---|---|---|---|---|---|
+| function_tt | <= 100 ppm | 0.247 |  |  |  |  |  |
+| function | <= 100 ppm | 0.247 | - | - | 0.626 | 3.465e+05 (miss) |  |
+| drive | >= 90 % | 105.2 | 109.8 | - | 105.1 | 106.3 |  |
+| phase | <= 6 deg | 1.546 | - | - | 16.69 (miss) | - |  |
+| phase_mismatch | <= 6 deg |  |  |  |  |  | 13.12 (miss) |
+| duty | >= 48 and <= 52 % | 49.41 | 29.39 (miss) | - | 49.46 | 47.16 (miss) |  |
+| duty_mismatch | >= 48 and <= 52 % |  |  |  |  |  | 46.28 (miss) |
+| wake | <= 60 ns | 22.96 | - | - | 13.42 | 100.3 (miss) |  |
+| sleep | <= 10 uA | 0.1047 | 0.1125 | - | 1.718 | 0.1031 |  |
+| power | <= 24 mW | 7.604 |  |  |  |  |  |
+| range_low | <= 3.15 GHz | [1.774] | [1.142] | - | 2.677 | 2.503 |  |
+| range_high | >= 3.85 GHz | [4.558] | [2.979] (miss) | - | 6.464 | 6.491 |  |
+| medium_step | <= 1 % | [0.5458] | [0.3603] | - | 0.7623 | 0.7511 |  |
+| startup | <= 20 ns | [2.864] | [6.202] | - | 1.425 | 2.012 |  |
+| dcc_stable | <= 25 % | 17.38 | - | - | 4.328 | 3.893 |  |
+| model_agree | <= 3 % | - | - | - | - | - |  |
+| calibration | <= 3 us | - | - | - | - | - |  |
+| logic_bench | <= 0 count | - |  |  |  |  |  |
+| logic_reset | <= 0 count | - |  |  |  |  |  |
+| setup_slack | >= 0 ns | - |  |  |  |  |  |
+| hold_slack | >= 0 ns | - |  |  |  |  |  |
+| route | <= 0 count | - |  |  |  |  |  |
+| phase_noise | <= 5 deg | - | - | - | - | - |  |
 <!-- results:end -->
 
-Written by `docs/results.py` from the sign-off run named in its first line; `docs/datasheet.md`
+Written by `docs/results.py` from the sign-off run named in its first line. The commit after
+that run changed the sleep deck's start (from 0 V, since its operating point did not converge at
+slow_cold: 0.038 uA there by `signoff sim`), the runner's retry message, which had voided the
+carrier runs at slow_cold and tt sample 4, and the docs and pending list; `docs/range.png` and
+`docs/phase-duty.png` are plotted from the same run by `docs/plots.py`. `docs/datasheet.md`
 has the pins, the operation and the same table, and `docs/design-notes.md` the design failures met
 and the go/no-go analysis of the slow corners.
 

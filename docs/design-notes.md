@@ -152,3 +152,35 @@ with a start-up device and the vbp node outside its loop; a first try relaxation
 that the base can rise at slow without pushing f(0) at fast above 3.15 GHz; (4) a DCC input of
 less than 1.5 fF once the DCC's first stage is reworked for slow (note 14). Until then the slow
 and slow_cold rows stay on the pending list with their figures.
+
+## Cost of simulation and CI time (review finding R11)
+
+Measured by the benches from ngspice's own account (`rusage`: analysis CPU seconds over simulated
+nanoseconds; the same figures `.option acct` prints), in the clean-clone `.ci/run` of commit 36498c4, 8 workers
+on 8 cores:
+
+- free-running `core` with its selector load (the search's runs): 2.66 CPU-s per simulated ns
+  at tt;
+- `gamutphase` locked (the carrier bench's runs): 3.31 CPU-s per simulated ns at tt.
+
+A carrier point is a search (8 to 15 distinct trials of about 10 ns) and one or two locked runs
+(140 ns, then 97 ns for a second end code): about 15 to 20 CPU-minutes, against the 8 planned;
+13 points (5 corners and 8 mismatch samples) take most of the run. The whole `.ci/run` took
+about 61 minutes on this 8-core machine (its spec check 3598 s), over the 60-minute ceiling and
+the 30-minute aim: a miss, on the pending list (ci-time). `.ci/run` now prints its wall time also
+when it fails. What would bring it down next: a run is one mismatch sample, so the search trials cannot be
+shared between samples; the levers left are the selector's 177 MOS in every search deck and a
+shorter second end-code run.
+
+## Sign-off run findings
+
+24. **Retry message voided the run.** The runner's retry after a non-converging operating point
+    echoed ngspice's own error lines on stderr; signoff reads a command's output for such lines and
+    voided the carrier runs at slow_cold and at tt sample 4 although the retry had run. Fix: the
+    message names the retry without quoting ngspice.
+25. **Sleep bench at slow_cold: no operating point** ('trouble with node refclk'). Fix: the deck
+    starts from 0 V (uic); the figure is taken after 200 ns. Re-run with `signoff sim ... sleep`:
+    0.038 uA at slow_cold, 0.104 uA at tt (as before the change).
+26. **The planted fault can't be caught yet.** The fault targets dcc_stable, which fails at slow and
+    slow_cold without it (no DCC output there), so `faults` reports that it catches nothing; it is
+    on the pending list until the DCC runs at the slow corners.
