@@ -49,11 +49,9 @@ def locked_body(code, vdd, i_en, i_sweep, stop):
     for bit in range(3):
         pins += fx.logic_pin(f"s{bit}", vdd, 0, [(when, (k >> bit) & 1) for when, k in sel_changes
                                                   if ((k >> bit) & 1) != ((k - 1) >> bit) & 1])
-    return (".include spice/ring.spice\n.include spice/core.spice\n.include spice/gamutphase.spice\n"
-            + fx.supplies(vdd) + fx.refclk(vdd) + pins
+    return (fx.WHOLE + fx.supplies(vdd) + fx.refclk(vdd) + pins
             + fx.static_levels(vdd) + fx.static_bits("c", code, 8) + fx.static_bits("f", fx.FINE_MID, 5)
-            + "xdut VDD 0 en injen refclk c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 s0 s1 s2 out div8 gamutphase\n"
-            + fx.pa_load("out") + fx.tran(STEP_PS, stop))
+            + fx.TOP + fx.pa_load("out") + fx.tran(STEP_PS, stop))
 
 
 def locked_run(session, code, hold_ns):

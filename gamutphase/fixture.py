@@ -82,15 +82,15 @@ def free_running(code, vdd, stop, step_ps, prescaler=False):
             + ("xpre VDD 0 en pre div8 prescaler\n" if prescaler else "") + tran(step_ps, stop))
 
 
-TOP = ("xdut VDD 0 en injen refclk c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 s0 s1 s2 out div8 gamutphase\n")
+WHOLE = ".include spice/ring.spice\n.include spice/core.spice\n.include spice/gamutphase.spice\n"
+TOP = "xdut VDD 0 en injen refclk c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 s0 s1 s2 out div8 gamutphase\n"
 
 
 def calibrating(code, vdd, stop, step_ps):
     """The whole circuit as the calibration logic runs it: en rises one clock-to-output after the
     second refclk edge with inj_en = 0 (no injection: injgen must still release the ring), sel = 0,
     the code static; out drives the PA gate."""
-    return (".include spice/ring.spice\n.include spice/core.spice\n.include spice/gamutphase.spice\n"
-            + supplies(vdd) + refclk(vdd) + logic_pin("en", vdd, 0, [(ref_edge(1) + CLK_Q, 1)])
+    return (WHOLE + supplies(vdd) + refclk(vdd) + logic_pin("en", vdd, 0, [(ref_edge(1) + CLK_Q, 1)])
             + logic_pin("injen", vdd, 0) + "vs0 s0 tielo 0\nvs1 s1 tielo 0\nvs2 s2 tielo 0\n"
             + static_levels(vdd) + static_bits("c", code, 8) + static_bits("f", FINE_MID, 5)
             + TOP + pa_load("out") + tran(step_ps, stop))
