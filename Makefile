@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gamutphase.toml
 PYTHON   ?= python3
 
-.PHONY: all setup schematics netlist carrier test unit signoff wake-sweep clean
+.PHONY: all setup netlist carrier test unit signoff wake-sweep clean
 
 all: netlist
 
@@ -15,14 +15,6 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 netlist: $(NETLISTS)
-
-# The leaf schematics are written by the scripts in xschem/gen (sizes and their reasons there).
-schematics:
-	$(PYTHON) xschem/gen/ring.py
-	$(PYTHON) xschem/gen/dcc_buf.py
-	$(PYTHON) xschem/gen/phsel.py
-	$(PYTHON) xschem/gen/prescaler.py
-	$(PYTHON) xschem/gen/driver.py
 
 # xschem needs a ~/.xschem folder, else some runs exit 1 with no netlist (empty HOME in CI).
 build/netlist/%.spice: xschem/%.sch

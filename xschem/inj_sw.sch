@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/ring.py: edit that script, not this file.} -500 -900 0 0 0 0.2 0.2 {}
 T {inj_sw: transmission gate across one stage's differential (outp to outn). inj_p high / inj_n low during the injection pulse pulls the pair to its crossing. Dummy: inj_p = VSS, inj_n = VDD (same load on every stage).} -500 -800 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}

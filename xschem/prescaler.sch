@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/prescaler.py: edit that script, not this file.} -500 -900 0 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -500 -340 0 0 {name=p3 lab=en}

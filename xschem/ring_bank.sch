@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/ring.py: edit that script, not this file.} -500 -900 0 0 0 0.2 0.2 {}
 T {ring_bank: current-source bank VDD -> vring. Every unit is a PMOS current source (wu/lu) on vbp: I(code) = I_base + (code + fine/16) x I_u, linear, so the steps are even. vbp comes from the diode MPD and the rppd resistor RREF: I_ref = (VDD - Vsg)/R (a threshold-referenced loop was tried: without a start-up circuit, beyond the device budget, it fell back to its zero state). Code and fine bits reach vring through a PMOS switch on the inverted bit, every unit fed from VDD. en = 0: MNEN opens the only path to VSS, MPVB holds vbp at VDD (every source off), MNPD (gate enb) holds vring at VSS.} -500 -800 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}

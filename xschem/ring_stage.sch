@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/ring.py: edit that script, not this file.} -500 -900 0 0 0 0.2 0.2 {}
 T {ring_stage: differential negative-skewed delay cell on vring. outn = NOT inp (NMOS MNA), early pull-up MPA from skp (stage i-2); outp likewise. Footer MNF (tail -> VSS, gate run) and header MPH (vring -> head, gate runb from this stage's own inverter on VDD) are per stage: a footer shared by the 4 stages was tried and fails, its common tail is a sneak path that pulls stage 0's outn down while parked. run = 0: both cut, MNK parks outp at 0, MPK parks outn at vring (no fight: every pull is cut).} -500 -800 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}

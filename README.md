@@ -90,7 +90,7 @@ Other targets: `make unit` (pytest only), `make wake-sweep` (en moved across one
 
 ## Files
 
-`xschem/` leaf schematics, written by the scripts in `xschem/gen/` (`make schematics`) · `spice/` ring, core,
+`xschem/` leaf schematics (the sources, edited as schematics) · `spice/` ring, core,
 gamutphase · `benches/` decks and command benches · `gamutphase/` product code: `measure.py`
 (the measurement definitions), `search.py` (the calibration search rule), `runner.py`,
 `fixture.py` · `signoff/` the configuration, the locked limits (an unchanged copy) and `pending` ·
