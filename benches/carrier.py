@@ -1,17 +1,25 @@
 #!/usr/bin/env python3
-"""carrier: the calibration search on the transistors, then the locked run of the whole circuit.
+"""carrier: the calibration search and the locked runs of the whole circuit, in one ngspice session.
 
-1. The search of architecture section 3 runs on the free-running core with its selector load
-   (inj_en = 0: no injection), once taking floor(x) and once ceil(x) at every trial; trials are
-   shared between the two searches. Both end codes are kept, worst |e| first.
-2. For each end code (one, or two where they differ) gamutphase runs from rest: en rises one
-   clock-to-output after a refclk edge, sel = 0 is held to 100 ns after en (wake and lock), then
-   sel = 0..7 for two reference periods each, measured over the second. The other end code's run
-   holds sel = 0 for 64 ns only (past the 60 ns wake limit): it gives phase and duty, the first
-   gives wake and lock as well.
-Prints, in the units of the locked rows: lock_ppm swing_pct phase_dev_deg duty_pct (eight a
-run) wake_ns power_mw, and code freq_err_pct vring_v for each simulated code. Run it through
-signoff (`signoff sim signoff/gamutphase.toml carrier --corner tt`).
+One session a corner or mismatch sample, on the whole gamutphase, so the ring that locks is the ring
+the code was searched on (review finding F1):
+1. Wake for calibration: en rises one clock-to-output after refclk edge 1 with inj_en = 0 (injgen
+   must still release the ring), fine = 16, sel = 3 (a select other than the reset value, so the
+   search also shows the selector and prescaler waking on a changed select, F14).
+2. The search of architecture section 3 (gamutphase/search.py), once taking floor(x) and once
+   ceil(x) at every trial, with the code changed while the ring runs, one clock-to-output after a
+   refclk edge, as the logic changes it; a trial is settling plus ten ring cycles (FreeRunning).
+   Every interval between div8 edges during the search must hold exactly eight ring cycles.
+3. For each distinct end code, worst |e| first: sleep (en = 0 for SLEEP_REFS reference periods, the
+   logic sets the code, inj_en = 1 and sel = 0), the ring checked at rest, then a wake from rest. The
+   worst code holds sel = 0 to 100 ns after en (wake and lock), the other to 64 ns; then sel = 0..7
+   for two reference periods each, measured over the second. Each code's run prints lock_ppm over the
+   16 reference periods before its sweep; a run with lock_ppm over 100 gives no phase or duty figure,
+   and says why (F2).
+Prints, in the units of the locked rows: lock_ppm swing_pct phase_dev_deg duty_pct (eight a run)
+wake_ns power_mw; for each simulated code: code, freq_err_pct, vring_v, the grid deviation at ph_r,
+at ph and at out (dev_phr_deg, dev_ph_deg, dev_out_deg: where a sample's error arises); the cost.
+Run it through signoff (`signoff sim signoff/gamutphase.toml carrier --corner tt`).
 """
 
 import math
@@ -22,17 +30,23 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from gamutphase import chip as ch  # noqa: E402
 from gamutphase import fixture as fx  # noqa: E402
 from gamutphase import measure as m  # noqa: E402
 from gamutphase import runner  # noqa: E402
 from gamutphase import search  # noqa: E402
-from gamutphase.freerun import FreeRunning  # noqa: E402
 
-STEP_PS = 5                 # 0.1 % period error on a ring against a 1 ps step, checked at tt
-HOLD_NS = 100.0             # sel = 0 from en to here: wake and lock
-SECOND_HOLD_NS = 64.0       # a second end code is simulated for phase and duty only (wake <= 60 ns)
+STEP_PS = 10                # maximum time step (ps): see the design notes on accuracy against 5 ps
+HOLD_NS = 100.0             # worst code: sel = 0 from en to here (wake and lock)
+SECOND_HOLD_NS = 64.0       # the other code: past the 60 ns wake limit, for its lock, phase and duty
+SEARCH_SEL = 3              # sel while calibrating
+SLEEP_REFS = 4              # reference periods of sleep before each locked run
+REST_V = 0.05               # no ring node moves more than this in a sleep's last period: at rest
+LOCK_MAX_PPM = 100          # the function row's limit: a run over it is not locked (F2)
 PH = [f"v(xdut.ph{k})" for k in range(8)]
+PHR = [f"v(xdut.xcore.phr{k})" for k in range(8)]
 VRING = "v(xdut.xcore.xring.vring)"
+EN = "v(xdut.en_d)"
 
 
 def en_offset():
@@ -43,97 +57,142 @@ def en_offset():
     return step * fx.T_REF / 8
 
 
-def locked_body(code, vdd, i_en, i_sweep, stop):
-    sel_changes = [(fx.ref_edge(i_sweep + 2 * k) + fx.CLK_Q, k) for k in range(1, 8)]
-    pins = fx.logic_pin("en", vdd, 0, [(fx.ref_edge(i_en) + fx.CLK_Q + en_offset(), 1)]) + fx.logic_pin("injen", vdd, 1)
-    for bit in range(3):
-        pins += fx.logic_pin(f"s{bit}", vdd, 0, [(when, (k >> bit) & 1) for when, k in sel_changes
-                                                  if ((k >> bit) & 1) != ((k - 1) >> bit) & 1])
-    return (fx.WHOLE + fx.supplies(vdd) + fx.refclk(vdd) + pins
-            + fx.static_levels(vdd) + fx.static_bits("c", code, 8) + fx.static_bits("f", fx.FINE_MID, 5)
-            + fx.TOP + fx.pa_load("out") + fx.tran(STEP_PS, stop))
+def node_phase(data, name, refs, periods, level=None):
+    """Phase (deg) of a node's fundamental: the circular mean of carrier_phase over the given
+    reference periods; a ring node (0..vring) at the middle of its own swing."""
+    t, v = data[name]
+    if level is None:
+        seg = v[(t >= refs[periods[0]]) & (t <= refs[periods[-1] + 1])]
+        level = 0.5 * (seg.max() + seg.min())
+    return m.circular_mean([m.carrier_phase(t, v, level, refs, i) for i in periods])
 
 
-def locked_run(session, code, hold_ns):
-    vdd, mid = session.vdd, session.vdd / 2
-    i_en = 1
-    t_en_nominal = fx.ref_edge(i_en) + fx.CLK_Q
+def locked_run(chip, code, hold_ns, found):
+    """Sleep, then wake at this code with inj_en = 1 and sel = 0; the figures of one end code."""
+    vdd, mid = chip.vdd, chip.vdd / 2
+    i_sleep = fx.edge_after(chip.now)
+    chip.set(fx.logic_time(i_sleep), en=0, injen=1, **fx.levels(code=code, sel=0))
+    i_wake = i_sleep + SLEEP_REFS
+    t_en_nominal = fx.logic_time(i_wake) + en_offset()
+    chip.run_to(t_en_nominal)
+    # at rest: no ring node (nor vring) moves by REST_V in the last reference period of the sleep
+    for name, (t, v) in chip.data([VRING, *PHR]).items():
+        late = v[t >= t_en_nominal - fx.T_REF]
+        if late.max() - late.min() > REST_V:
+            raise m.MeasureError(f"code {code}: {name} still moves by {late.max() - late.min():.3f} V after "
+                                 f"{SLEEP_REFS} reference periods of sleep: the ring is not at rest")
+    chip.set(t_en_nominal, en=1)
     i_sweep = math.ceil((t_en_nominal + hold_ns * 1e-9 - fx.REF_DELAY) / fx.T_REF)
+    for k in range(1, 8):
+        chip.set(fx.logic_time(i_sweep + 2 * k), **fx.levels(sel=k))
     stop = fx.ref_edge(i_sweep + 16) + 0.3e-9
-    vectors = ["v(refclk)", "v(en)", "v(out)", *PH, VRING, "vdut#branch"]
-    data = session.run(f"locked{code:03d}", locked_body(code, vdd, i_en, i_sweep, stop), vectors, stop * 1e9)
+    chip.run_to(stop)
+    data = chip.data()
     refs = m.crossings(*data["v(refclk)"], mid, "rise")
     m.need(refs, i_sweep + 17, "refclk")
-    t_en = m.need(m.crossings(*data["v(en)"], mid, "rise"), 1, "en")[0]
+    t_en = m.crossings(*data[EN], mid, "rise")
+    t_en = m.need(t_en[t_en > fx.logic_time(i_wake) - 0.1e-9], 1, "en at the wake")[0]
     sweep = refs[i_sweep]
-    found = {}
+    run = {"code": code}
 
     def figure(name, compute):
-        """A figure the circuit may fail to show (no lock, a dead node): then it is left out, with the reason."""
+        """A figure the circuit may fail to show (no lock, a dead node): left out, with the reason."""
         try:
-            found[name] = compute()
+            run[name] = compute()
         except m.MeasureError as error:
             print(f"carrier: code {code}: {name} not measured: {error}", file=sys.stderr)
 
     edges = [m.crossings(*data[name], mid, "rise") for name in PH]
     out_edges = m.crossings(*data["v(out)"], mid, "rise")
+    out_edges = out_edges[out_edges > t_en]
     figure("wake_ns", lambda: 1e9 * m.wake(t_en, edges, refs, refs[i_sweep - 8], sweep))
     figure("lock", lambda: m.lock_ppm(out_edges, refs, sweep))
-    # the lock window: 16 reference periods inside the sel = 0 stretch (the last 16 before the sweep
-    # where the lock figure found none)
-    i0 = found["lock"][1] if "lock" in found else i_sweep - 16
+    i0 = run["lock"][1] if "lock" in run else i_sweep - 16
     window = (refs[i0], refs[i0 + 16])
-    if "lock" in found:
-        found["lock_ppm"] = found.pop("lock")[0]
+    if "lock" in run:
+        run["lock_ppm"] = run.pop("lock")[0]
     figure("swing_pct", lambda: m.swing_pct(*data["v(out)"], vdd, *window))
-    figure("phases", lambda: [m.carrier_phase(*data["v(out)"], mid, refs, i_sweep + 2 * k + 1) for k in range(8)])
-    if "phases" in found:
-        found["phase_dev_deg"] = m.phase_dev(found["phases"])
-    figure("duty_pct", lambda: [m.duty(*data[name], mid, refs[i_sweep - 8], sweep) for name in PH])
     ti, current = data["vdut#branch"]
     keep = (ti >= window[0]) & (ti <= window[1])
-    found["power_mw"] = -np.trapezoid(current[keep], ti[keep]) / (window[1] - window[0]) * vdd * 1e3
+    run["power_mw"] = -np.trapezoid(current[keep], ti[keep]) / (window[1] - window[0]) * vdd * 1e3
     tv, vring = data[VRING]
-    keep = (tv >= window[0]) & (tv <= window[1])
-    found["vring_v"] = float(vring[keep].mean())
-    found["lock_start_ns"] = (window[0] - t_en) * 1e9
-    return found
+    run["vring_v"] = float(vring[(tv >= window[0]) & (tv <= window[1])].mean())
+    if run.get("lock_ppm", math.inf) > LOCK_MAX_PPM:
+        print(f"carrier: code {code}: no phase or duty figure: lock_ppm is "
+              f"{run.get('lock_ppm', 'not measured')} over the 16 periods before the sweep (not locked)", file=sys.stderr)
+        return run
+    steady = list(range(i_sweep - 8, i_sweep))
+    figure("phases", lambda: [m.carrier_phase(*data["v(out)"], mid, refs, i_sweep + 2 * k + 1) for k in range(8)])
+    if "phases" in run:
+        run["phase_dev_deg"] = m.phase_dev(run["phases"])
+    figure("duty_pct", lambda: [m.duty(*data[name], mid, refs[i_sweep - 8], sweep) for name in PH])
+    figure("dev_phr_deg", lambda: m.phase_dev([node_phase(data, name, refs, steady) for name in PHR]))
+    figure("dev_ph_deg", lambda: m.phase_dev([node_phase(data, name, refs, steady, mid) for name in PH]))
+    return run
 
 
 def main():
     session = runner.Session()
-    ring = FreeRunning(session, STEP_PS)
-    codes = search.end_codes(ring, fx.F_REF)
-    core_cost = session.cost()
-    cpu_before, ns_before = session.cpu_s, session.sim_ns
-    runs = []
-    for code in codes:
-        result = locked_run(session, code, HOLD_NS if code == codes[0] else SECOND_HOLD_NS)
-        runs.append(result)
+    vdd = session.vdd
+    start = fx.levels(code=128, sel=SEARCH_SEL, en=0, injen=0)
+    # the longest session: wake and 15 trials of up to 12 ns, two sleeps and two locked runs
+    tstop = 15 * 12e-9 + 2 * (SLEEP_REFS + 20) * fx.T_REF + 2 * HOLD_NS * 1e-9 + 40e-9
+    vectors = ["v(out)", EN, *PH, *PHR, VRING, "vdut#branch"]
+    chip = ch.Chip(session, "carrier", vectors, tstop, STEP_PS, start)
+    try:
+        t_en = fx.logic_time(1)
+        chip.set(t_en, en=1)
+        t_run = ch.run_time(chip, t_en)
+        ring = ch.FreeRunning(chip, 128, t_run)
+        codes = search.end_codes(ring, fx.F_REF)
+        search_end = chip.now
+        try:
+            bad, checked = ch.div8_miscounts(chip.data([ch.RING_NODE, "v(div8)"]), t_run + ch.AFTER_RUN, vdd)
+        except m.MeasureError as error:
+            bad, checked = str(error), 0
+        runs = []
+        for code in codes:
+            runs.append(locked_run(chip, code, HOLD_NS if code == codes[0] else SECOND_HOLD_NS, {}))
+        sim_ns = chip.now * 1e9
+    finally:
+        cpu_s = chip.close()
+    for run in runs:
+        code = run["code"]
         print(f"code = {code}")
         print(f"freq_err_pct = {search.freq_error(ring(code), fx.F_REF) * 100:.4f}")
-        print(f"vring_v = {result['vring_v']:.4f}")
-        print(f"lock_start_ns = {result['lock_start_ns']:.2f}")
-        for k, phase in enumerate(result.get("phases", [])):
+        print(f"vring_v = {run['vring_v']:.4f}")
+        for name in ("lock_ppm", "swing_pct", "phase_dev_deg", "dev_phr_deg", "dev_ph_deg"):
+            if name in run:
+                print(f"{name} = {run[name]:.4f}")
+        if "phase_dev_deg" in run:
+            print(f"dev_out_deg = {run['phase_dev_deg']:.4f}")
+        for k, phase in enumerate(run.get("phases", [])):
             print(f"phase_sel{k}_deg = {phase:.3f}")
-        for value in result.get("duty_pct", []):
+        for value in run.get("duty_pct", []):
             print(f"duty_pct = {value:.3f}")
-    # wake and lock from the run at the worst-|e| code, which holds sel = 0 for 100 ns; phase, duty,
-    # swing and power: the worst over every end code. A figure a run could not show is left out.
-    for name in ("lock_ppm", "wake_ns"):
-        if name in runs[0]:
-            print(f"{name} = {runs[0][name]:.3f}")
-    for name, pick in (("swing_pct", min), ("phase_dev_deg", max), ("power_mw", max)):
-        if all(name in result for result in runs):
-            print(f"{name} = {pick(result[name] for result in runs):.3f}")
+    # wake from the worst code's run, which holds sel = 0 for 100 ns; power from the same run
+    if "wake_ns" in runs[0]:
+        print(f"wake_ns = {runs[0]['wake_ns']:.3f}")
+    if len(runs) > 1 and "wake_ns" in runs[1]:
+        print(f"wake_second_ns = {runs[1]['wake_ns']:.3f}")
+    print(f"power_mw = {runs[0]['power_mw']:.3f}")
     print(f"search_trials = {len(ring.cache)}")
-    print(f"cost_core_cpu_s_per_ns = {core_cost:.3f}")
-    print(f"cost_locked_cpu_s_per_ns = {session.cost(cpu_before, ns_before):.3f}")
+    print(f"search_ns = {(search_end - t_en) * 1e9:.1f}")
+    print(f"div8_intervals_checked = {checked}")
+    if not isinstance(bad, str):
+        print(f"div8_miscounts = {bad}")
+    print(f"simulated_ns = {sim_ns:.1f}")
+    print(f"cost_cpu_min = {cpu_s / 60:.2f}")
+    print(f"cost_cpu_s_per_ns = {cpu_s / sim_ns:.3f}")
+    if isinstance(bad, str):
+        raise m.MeasureError(f"div8 during the search: {bad}")
+    if bad:
+        raise m.MeasureError(f"div8 miscounted {bad} of {checked} intervals during the search: the calibration would count wrong")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (runner.RunError, m.MeasureError, search.SearchError) as error:
+    except (runner.RunError, m.MeasureError, search.SearchError, ValueError) as error:
         print(f"carrier: FAILED: {error}", file=sys.stderr)
         sys.exit(1)

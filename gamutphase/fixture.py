@@ -1,26 +1,48 @@
 """The bench fixture of architecture section 5, as deck text for the command benches.
 
-refclk comes from a 50 ohm source with 50 ps edges. Logic pins (en, inj_en, code, fine, sel, run
-where a bench drives it) are driven as the calibration logic would: from a refclk edge plus a
-clock-to-output, through an sg13g2 standard-cell buffer on the bench's own supply. `out` drives
-250 fF of PA gate: an sg13_lv MOS gate, not an ideal capacitor.
+refclk comes from a 50 ohm source with 50 ps edges. Logic pins (en, inj_en, code, sel) are driven
+as the calibration logic would: each from its own sg13g2 standard-cell buffer (a register's output
+stage) on the bench's own supply, whose input a bench steps one clock-to-output after a refclk
+edge (`alter` of the pin's source in an ngspice session). fine is held at mid-scale by two tie
+buffers. `out` drives 250 fF of PA gate: an sg13_lv MOS gate, not an ideal capacitor.
 """
 
 F_REF = 437.5e6
 T_REF = 1.0 / F_REF
 T_CARRIER = T_REF / 8
 REF_DELAY = 0.5e-9        # start of the first refclk rising ramp
-EDGE = 50e-12             # refclk and logic source edges (0 to 100 %)
+EDGE = 50e-12             # refclk source edges (0 to 100 %)
 CLK_Q = 0.15e-9           # a standard cell's clock-to-output after a refclk edge
+FINE_MID = 16             # fine held at mid-scale
 
 # PA gate load: W x L = 25 um2 of sg13_lv NMOS gate: 250 fF of charge over a 0..VDD swing at tt
 # (measured: 18 um2 took 224 fC for 1.2 V, about 10 fF/um2 averaged over depletion and inversion).
 PA_GATE = "w=12.5u l=2u ng=1 m=1"
 
+CODE_PINS = [f"c{bit}" for bit in range(8)]
+SEL_PINS = [f"s{bit}" for bit in range(3)]
+PINS = ["en", "injen", *CODE_PINS, *SEL_PINS]
+
+WHOLE = ".include spice/ring.spice\n.include spice/core.spice\n.include spice/gamutphase.spice\n"
+TOP = "xdut VDD 0 en injen refclk c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 s0 s1 s2 out div8 gamutphase\n"
+
 
 def ref_edge(n):
     """Start of the n-th refclk rising ramp (n = 0 is the first); its 50 % point is EDGE/2 later."""
     return REF_DELAY + n * T_REF
+
+
+def logic_time(n):
+    """When the logic's outputs change after refclk edge n: one clock-to-output after it."""
+    return ref_edge(n) + CLK_Q
+
+
+def edge_after(t):
+    """The first refclk edge n whose logic time falls after t."""
+    n = int((t - REF_DELAY - CLK_Q) / T_REF) + 1
+    while logic_time(n) <= t:
+        n += 1
+    return n
 
 
 def supplies(vdd):
@@ -34,63 +56,47 @@ def refclk(vdd, node="refclk"):
             f"rref refsrc {node} 50\n")
 
 
-def logic_pin(node, vdd, start_level, changes=(), cell="sg13g2_buf_1"):
-    """A pin driven through a standard-cell buffer from a PWL source; changes = [(time, level 0/1)]."""
-    points, level = [f"0 {start_level * vdd}"], start_level
-    for when, new in changes:
-        points.append(f"{when:.6e} {level * vdd}")
-        points.append(f"{when + EDGE:.6e} {new * vdd}")
-        level = new
-    name = node.replace("[", "_").replace("]", "")
-    return f"v{name} {name}_src 0 pwl({' '.join(points)})\nxb{name} {node} {name}_src vbd 0 {cell}\n"
+def source(pin):
+    """The name of the DC source behind a logic pin's buffer (the one a bench alters)."""
+    return f"v{pin}src"
 
 
-def static_levels(vdd):
-    """A high and a low logic level, each from its own standard-cell buffer, for pins that stay put
-    for the whole run (code, fine): one buffer a level drives them as a register's outputs would."""
-    return logic_pin("tiehi", vdd, 1) + logic_pin("tielo", vdd, 0)
+def pin(node, vdd, level, cell="sg13g2_buf_1"):
+    """A logic pin: a DC source (level 0 or 1) into a standard-cell buffer on the bench supply."""
+    return f"{source(node)} {node}_src 0 dc {level * vdd}\nxb{node} {node} {node}_src vbd 0 {cell}\n"
 
 
-def static_bits(prefix, value, width):
-    """Pins prefix0 .. prefix{width-1} holding value's bits, tied to the static levels by zero-volt
-    sources (ammeters), so that each pin is its own node."""
-    return "".join(f"v{prefix}{bit} {prefix}{bit} {'tiehi' if (value >> bit) & 1 else 'tielo'} 0\n" for bit in range(width))
+def static_bits(prefix, value, width, vdd):
+    """Pins prefix0 .. prefix{width-1} held at value's bits for the whole run, from a high and a low
+    tie buffer through zero-volt sources (ammeters), so that each pin is its own node."""
+    text = pin("tiehi", vdd, 1) + pin("tielo", vdd, 0)
+    return text + "".join(f"v{prefix}{bit} {prefix}{bit} {'tiehi' if (value >> bit) & 1 else 'tielo'} 0\n"
+                          for bit in range(width))
+
+
+def levels(code=None, sel=None, **named):
+    """{pin: 0/1} for a code, a sel and any named pins (en=1, injen=0)."""
+    found = dict(named)
+    if code is not None:
+        if not 0 <= code <= 255:
+            raise ValueError(f"code {code} is outside 0..255")
+        found.update({name: (code >> bit) & 1 for bit, name in enumerate(CODE_PINS)})
+    if sel is not None:
+        if not 0 <= sel <= 7:
+            raise ValueError(f"sel {sel} is outside 0..7")
+        found.update({name: (sel >> bit) & 1 for bit, name in enumerate(SEL_PINS)})
+    return found
 
 
 def pa_load(node="out"):
     return f"xpa 0 {node} 0 0 sg13_lv_nmos {PA_GATE}\n"
 
 
-def tran(step_ps, stop_s):
-    return f".option method=trap\n.tran {step_ps}p {stop_s:.6e}\n"
-
-
-FINE_MID = 16             # fine held at mid-scale
-EN_AT = 0.1e-9            # en of the free-running runs
-T_RUN = 3.0e-9            # run released after vring settles (injgen: one reference period after en)
-CORE = "xcore VDD 0 en run 0 VDD c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 core\n"
-SELECTOR = "xsel VDD 0 en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 0 0 osel pre phsel\n"
-
-
-def free_running(code, vdd, stop, step_ps, prescaler=False):
-    """The core with its selector load at a code, no injection (inj_p low, inj_n high), released by
-    a driven run at T_RUN; the prescaler on the selector's tap where asked."""
-    return (".include spice/ring.spice\n.include spice/core.spice\n" + supplies(vdd)
-            # en through the buffer that distributes it inside gamutphase; run as injgen's driver would
-            + logic_pin("en", vdd, 0, [(EN_AT, 1)], "sg13g2_buf_16") + logic_pin("run", vdd, 0, [(T_RUN, 1)], "sg13g2_buf_8")
-            + static_levels(vdd) + static_bits("c", code, 8) + static_bits("f", FINE_MID, 5) + CORE + SELECTOR
-            + ("xpre VDD 0 en pre div8 prescaler\n" if prescaler else "") + tran(step_ps, stop))
-
-
-WHOLE = ".include spice/ring.spice\n.include spice/core.spice\n.include spice/gamutphase.spice\n"
-TOP = "xdut VDD 0 en injen refclk c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 s0 s1 s2 out div8 gamutphase\n"
-
-
-def calibrating(code, vdd, stop, step_ps):
-    """The whole circuit as the calibration logic runs it: en rises one clock-to-output after the
-    second refclk edge with inj_en = 0 (no injection: injgen must still release the ring), sel = 0,
-    the code static; out drives the PA gate."""
-    return (WHOLE + supplies(vdd) + refclk(vdd) + logic_pin("en", vdd, 0, [(ref_edge(1) + CLK_Q, 1)])
-            + logic_pin("injen", vdd, 0) + "vs0 s0 tielo 0\nvs1 s1 tielo 0\nvs2 s2 tielo 0\n"
-            + static_levels(vdd) + static_bits("c", code, 8) + static_bits("f", FINE_MID, 5)
-            + TOP + pa_load("out") + tran(step_ps, stop))
+def whole(vdd, start):
+    """The whole circuit as the calibration logic and the PA see it: every logic pin at its level in
+    `start` (a dict from `levels`), fine at mid-scale, out into the PA gate."""
+    missing = [name for name in PINS if name not in start]
+    if missing:
+        raise ValueError(f"no start level for {', '.join(missing)}")
+    return (WHOLE + supplies(vdd) + refclk(vdd) + "".join(pin(name, vdd, start[name]) for name in PINS)
+            + static_bits("f", FINE_MID, 5, vdd) + TOP + pa_load("out"))

@@ -1,23 +1,28 @@
-"""The ngspice runner of the command benches.
+"""The ngspice runner of the command benches: one ngspice session a corner or mismatch sample.
 
-A command bench runs under `signoff`, which sets SIGNOFF_HEADER (models, corner, temperature,
-vdd), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (this run's folder). Each deck here
-includes both, plus the hand-written levels above the leaf cells from spice/. ngspice runs in
-batch mode with one thread; vectors come back through `wrdata` files. Any ngspice error, a
-missing file or an unparsable line raises RunError, and the bench exits non-zero.
+A command bench runs under `signoff`, which sets SIGNOFF_HEADER (models, corner, temperature, vdd,
+the sample's seed), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (this run's folder). The deck
+includes both, plus the hand-written levels above the leaf cells from spice/. ngspice runs in pipe
+mode (`ngspice -p`) with one thread, so a bench can stop the transient at a time, change a logic
+pin (`alter` of its source) as the calibration logic would, and resume: the kit's models are
+loaded once and the mismatch sample is the same chip from the first trial to the last locked run.
+Any ngspice error, a missing file or an unparsable line raises RunError, and the bench exits
+non-zero. Vectors come back through `wrdata` files.
 """
 
+import itertools
 import os
 import re
+import resource
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|no such vector|"
-                   r"unable to open|could not find|undefined parameter|too (few|many) parameters", re.I | re.M)
+                   r"unable to open|could not find|undefined parameter|too (few|many) parameters|"
+                   r"unknown (command|parameter)|not found", re.I | re.M)
 
 
 class RunError(Exception):
@@ -32,7 +37,7 @@ def env(name):
 
 
 class Session:
-    """One corner's run folder, with the header and netlist that signoff wrote for it."""
+    """One corner's (or sample's) run folder, with the header and netlist that signoff wrote for it."""
 
     def __init__(self):
         self.folder = Path(env("SIGNOFF_DIR"))
@@ -40,60 +45,108 @@ class Session:
         self.netlist = Path(env("SIGNOFF_NETLIST"))
         self.vdd = float(env("SIGNOFF_VDD"))
         self.corner = env("SIGNOFF_CORNER")
-        self.cpu_s = 0.0
-        self.sim_ns = 0.0
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise RunError(f"{path} is missing")
 
-    def run(self, name, body, vectors, tstop_ns):
-        """Run a deck body; return {vector: (t, v)} from its wrdata file. Every vector must be there.
 
-        A run that stops on 'timestep too small' is run once more with gear integration and
-        reltol = 1e-4 (the kit's known cure), starting from all nodes at 0 V (uic) in place of an
-        operating point that does not converge (met at slow_cold: an inner node of a cold
-        standard cell); every bench starts in sleep, so the first nanosecond settles it. It says
-        so on stderr.
-        """
-        try:
-            return self._run(name, body, vectors, tstop_ns)
-        except RunError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            # no ngspice message is echoed here: signoff reads a command's output for them
-            print(f"{name}: no operating point; run again with gear integration from 0 V (uic)", file=sys.stderr)
-            retry = re.sub(r"(?m)^(\.tran .*)$", r"\1 uic", body.replace("method=trap", "method=gear reltol=1e-4"))
-            return self._run(name + "_gear", retry, vectors, tstop_ns)
+class Spice:
+    """One ngspice process in pipe mode on one deck, its transient advanced by `run_to`.
 
-    def _run(self, name, body, vectors, tstop_ns):
-        data = self.folder / f"{name}.dat"
-        data.unlink(missing_ok=True)
-        deck = self.folder / f"{name}.sp"
+    body: the deck's elements (no analysis); `.include spice/NAME` lines pull in the levels above
+    the leaf cells. The transient starts from 0 V on every node (uic): no operating point is needed
+    (it does not converge at slow_cold), and every bench starts in sleep, which defines each node.
+    """
+
+    def __init__(self, session, name, body, vectors, step_ps, tstop_s):
+        self.session, self.name, self.vectors = session, name, list(vectors)
+        self.step_ps, self.tstop_s = step_ps, tstop_s
+        self.now, self.started, self.marks = 0.0, False, itertools.count()
+        folder = session.folder
+        deck = folder / f"{name}.sp"
         includes = "\n".join(f'.include "{ROOT / "spice" / part}"' for part in includes_of(body))
-        deck.write_text(
-            f"* gamutphase bench {name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n{includes}\n"
-            f"{strip_includes(body)}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"save {' '.join(vectors)}\nrun\nrusage all\nwrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL)
-        text = log.read_text(errors="replace")
-        bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-        if done.returncode != 0 or bad:
-            raise RunError(f"ngspice failed in {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
-        cpu = re.findall(r"^Total analysis time \(seconds\) = (\S+)", text, re.M)
-        if not cpu:
-            raise RunError(f"{log} has no 'Total analysis time': ngspice's rusage did not report")
-        self.cpu_s += float(cpu[-1])
-        self.sim_ns += tstop_ns
-        return read_wrdata(data, vectors)
+        deck.write_text(f"* gamutphase bench {name}\n.include \"{session.header}\"\n.include \"{session.netlist}\"\n"
+                        f"{includes}\n{strip_includes(body)}\n.option method=trap\n.end\n")
+        self.log = open(folder / f"{name}.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.cmd("set num_threads=1")
+        self.cmd(f"source {deck}")
+        self.cmd(f"save {' '.join(self.vectors)}")
 
-    def cost(self, cpu_before=0.0, ns_before=0.0):
-        """CPU seconds of analysis per simulated nanosecond since the given totals."""
-        if self.sim_ns <= ns_before:
-            raise RunError("no simulation has run to cost")
-        return (self.cpu_s - cpu_before) / (self.sim_ns - ns_before)
+    def cmd(self, line):
+        """Send one command and return what ngspice printed for it; RunError on any error line."""
+        if self.proc.poll() is not None:
+            raise RunError(f"ngspice ({self.name}) exited (code {self.proc.returncode}); see {self.log.name}")
+        mark = f"@@done{next(self.marks)}"
+        self.proc.stdin.write(f"{line}\necho {mark}\n")
+        self.proc.stdin.flush()
+        out = []
+        for text in self.proc.stdout:
+            self.log.write(text)
+            if text.strip() == mark:
+                break
+            out.append(text)
+        else:
+            raise RunError(f"ngspice ({self.name}) stopped during '{line}'; see {self.log.name}")
+        self.log.flush()
+        bad = [text.strip() for text in out if ERROR.search(text) and mark not in text]
+        if bad:
+            raise RunError(f"ngspice ({self.name}) failed at '{line}': {'; '.join(bad[:3])}; see {self.log.name}")
+        return "".join(out)
+
+    def run_to(self, t_s):
+        """Advance the transient to time t_s (seconds) and pause there."""
+        if not self.now < t_s <= self.tstop_s:
+            raise RunError(f"{self.name}: cannot run from {self.now:.4e} s to {t_s:.4e} s (end {self.tstop_s:.4e} s)")
+        self.cmd(f"stop when time = {t_s:.9e}")
+        if self.started:
+            out = self.cmd("resume")
+        else:
+            out = self.cmd(f"tran {self.step_ps}p {self.tstop_s:.9e} uic")
+            self.started = True
+        reached = self.time()
+        if abs(reached - t_s) > 1e-13:
+            raise RunError(f"{self.name}: asked to pause at {t_s:.6e} s, paused at {reached:.6e} s: {out.strip()[-200:]}")
+        self.now = t_s
+
+    def time(self):
+        text = self.cmd("print time[length(time)-1]")
+        found = re.search(r"=\s*([-+0-9.eE]+)", text)
+        if not found:
+            raise RunError(f"{self.name}: no time printed ({text.strip()[:120]})")
+        return float(found.group(1))
+
+    def alter(self, source, value):
+        self.cmd(f"alter {source} dc = {value:.6g}")
+
+    def data(self, vectors=None):
+        """{vector: (t, v)} from 0 to now, through a wrdata file."""
+        vectors = list(vectors or self.vectors)
+        path = self.session.folder / f"{self.name}.dat"
+        path.unlink(missing_ok=True)
+        self.cmd("set wr_singlescale")
+        self.cmd("set wr_vecnames")
+        self.cmd(f"wrdata {path} {' '.join(vectors)}")
+        return read_wrdata(path, vectors)
+
+    def close(self):
+        """End ngspice; return its CPU seconds (the whole process: parsing, models, every analysis)."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            self.proc.stdin.close()
+        except BrokenPipeError:
+            pass
+        for text in self.proc.stdout:
+            self.log.write(text)
+        code = self.proc.wait()
+        self.log.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if code != 0:
+            raise RunError(f"ngspice ({self.name}) exited with code {code}; see {self.log.name}")
+        return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def includes_of(body):

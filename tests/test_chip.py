@@ -1,0 +1,55 @@
+"""Tests of the whole-circuit bench helpers on signals with known answers (gamutphase/chip.py)."""
+
+import numpy as np
+import pytest
+
+from gamutphase import chip as ch
+from gamutphase import measure as m
+
+VDD = 1.2
+
+
+def square(edges, high, t_end, dt=2e-12, level=VDD):
+    """A wave that is high for `high` seconds after each rising edge."""
+    t = np.arange(0.0, t_end, dt)
+    v = np.zeros_like(t)
+    for r in edges:
+        v[(t >= r) & (t < r + high)] = level
+    return t, v
+
+
+def ring_and_div8(drop=None, period=285.7e-12, cycles=160):
+    """A ring node (0..0.8 V) and a div8 made from its edges; `drop` removes one ring pulse from the
+    count, as a selector that swallows a pulse would."""
+    ring = 1e-9 + period * np.arange(cycles)
+    counted = [r for i, r in enumerate(ring) if i != drop]
+    div = counted[::8]
+    t_end = ring[-1] + period
+    t, vr = square(ring, period / 2, t_end, level=0.8)
+    _, vd = square(div, 4 * period, t_end)
+    return {ch.RING_NODE: (t, vr), "v(div8)": (t, vd)}
+
+
+def test_a_clean_divider_has_no_miscount():
+    bad, checked = ch.div8_miscounts(ring_and_div8(), 0.0, VDD)
+    assert bad == 0
+    assert checked >= 15
+
+
+def test_a_swallowed_pulse_is_one_miscount():
+    bad, _ = ch.div8_miscounts(ring_and_div8(drop=50), 0.0, VDD)
+    assert bad == 1
+
+
+def test_a_dead_divider_fails():
+    data = ring_and_div8()
+    t, _ = data["v(div8)"]
+    data["v(div8)"] = (t, np.zeros_like(t))
+    with pytest.raises(m.MeasureError):
+        ch.div8_miscounts(data, 0.0, VDD)
+
+
+def test_a_ring_that_does_not_swing_fails():
+    t = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(m.MeasureError):
+        ch.ring_edges(t, np.full_like(t, 0.4), 0.0)
