@@ -5,7 +5,8 @@ One session a corner or mismatch sample, on the whole gamutphase, so the ring th
 the code was searched on (review finding F1):
 1. Wake for calibration: en rises one clock-to-output after refclk edge 1 with inj_en = 0 (injgen
    must still release the ring), fine = 16, sel = 3 (a select other than the reset value, so the
-   search also shows the selector and prescaler waking on a changed select, F14).
+   search also shows the selector and prescaler waking on a changed select, F14: out must follow
+   ph[3] as closely as it follows ph[0] at sel = 0 in the locked run).
 2. The search of architecture section 3 (gamutphase/search.py), once taking floor(x) and once
    ceil(x) at every trial, with the code changed while the ring runs, one clock-to-output after a
    refclk edge, as the logic changes it; a trial is settling plus ten ring cycles (FreeRunning).
@@ -112,6 +113,7 @@ def locked_run(chip, code, hold_ns, found):
     if "lock" in run:
         run["lock_ppm"] = run.pop("lock")[0]
     figure("swing_pct", lambda: m.swing_pct(*data["v(out)"], vdd, *window))
+    figure("sel0_lag_deg", lambda: ch.lag_deg(out_edges, edges[0], *window))
     ti, current = data["vdut#branch"]
     keep = (ti >= window[0]) & (ti <= window[1])
     run["power_mw"] = -np.trapezoid(current[keep], ti[keep]) / (window[1] - window[0]) * vdd * 1e3
@@ -146,6 +148,10 @@ def main():
         ring = ch.FreeRunning(chip, 128, t_run)
         codes = search.end_codes(ring, fx.F_REF)
         search_end = chip.now
+        # F14: the selector woke on sel = 3 (its flops reset to 0 in sleep): out must follow ph[3]
+        found = chip.data(["v(out)", PH[SEARCH_SEL]])
+        wake_lag = ch.lag_deg(m.crossings(*found["v(out)"], vdd / 2, "rise"),
+                              m.crossings(*found[PH[SEARCH_SEL]], vdd / 2, "rise"), t_run + ch.AFTER_RUN, search_end)
         try:
             bad, checked = ch.div8_miscounts(chip.data([ch.RING_NODE, "v(div8)"]), t_run + ch.AFTER_RUN, vdd)
         except m.MeasureError as error:
@@ -177,6 +183,9 @@ def main():
         print(f"wake_second_ns = {runs[1]['wake_ns']:.3f}")
     print(f"power_mw = {runs[0]['power_mw']:.3f}")
     print(f"search_trials = {len(ring.cache)}")
+    print(f"sel_wake_lag_deg = {wake_lag:.2f}")
+    if "sel0_lag_deg" in runs[0]:
+        print(f"sel0_lag_deg = {runs[0]['sel0_lag_deg']:.2f}")
     print(f"search_ns = {(search_end - t_en) * 1e9:.1f}")
     print(f"div8_intervals_checked = {checked}")
     if not isinstance(bad, str):
@@ -184,6 +193,9 @@ def main():
     print(f"simulated_ns = {sim_ns:.1f}")
     print(f"cost_cpu_min = {cpu_s / 60:.2f}")
     print(f"cost_cpu_s_per_ns = {cpu_s / sim_ns:.3f}")
+    if "sel0_lag_deg" in runs[0] and abs(float(m.wrap180(wake_lag - runs[0]["sel0_lag_deg"]))) > 22.5:
+        raise m.MeasureError(f"after the wake on sel = {SEARCH_SEL}, out lags ph{SEARCH_SEL} by {wake_lag:.1f} deg, "
+                             f"against {runs[0]['sel0_lag_deg']:.1f} deg behind ph0 at sel = 0: it follows another phase")
     if isinstance(bad, str):
         raise m.MeasureError(f"div8 during the search: {bad}")
     if bad:

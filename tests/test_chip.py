@@ -53,3 +53,12 @@ def test_a_ring_that_does_not_swing_fails():
     t = np.linspace(0, 10e-9, 1000)
     with pytest.raises(m.MeasureError):
         ch.ring_edges(t, np.full_like(t, 0.4), 0.0)
+
+
+def test_the_lag_of_out_behind_its_phase():
+    period = 285.7e-12
+    ph = 1e-9 + period * np.arange(40)
+    out = ph[5:30] + 0.1 * period          # 36 degrees behind this phase
+    assert ch.lag_deg(out, ph, 0.0, 1.0) == pytest.approx(36.0, abs=1e-6)
+    other = ph + period / 8                # a phase 45 degrees later: out now leads it by 9 degrees
+    assert ch.lag_deg(out, other, 0.0, 1.0) == pytest.approx(351.0, abs=1e-6)
