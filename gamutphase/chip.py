@@ -149,12 +149,12 @@ def lag_deg(out_edges, phase_edges, start, stop):
     """How far (deg) out's rising edges in [start, stop] lag the latest rising edge of one phase
     before each: the circular mean of the delay over that phase's own period there. The select that
     out follows is the phase with the smallest such lag."""
-    out = np.asarray(out_edges, dtype=float)
-    out = out[(out >= start) & (out <= stop)]
     ph = np.asarray(phase_edges, dtype=float)
+    m.need(ph, 2, "phase edges for the select's lag")
+    out = np.asarray(out_edges, dtype=float)
+    # out edges in the window that have a phase edge before and after them
+    out = out[(out >= start) & (out <= stop) & (out > ph[0]) & (out < ph[-1])]
     m.need(out, 4, "out edges for the select's lag")
     idx = np.searchsorted(ph, out, side="right") - 1
-    if np.any(idx < 0) or np.any(idx + 1 >= ph.size):
-        raise m.MeasureError("out edges fall outside the phase's record")
     period = ph[idx + 1] - ph[idx]
     return m.circular_mean(360.0 * (out - ph[idx]) / period) % 360.0
