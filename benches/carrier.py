@@ -153,7 +153,7 @@ def main():
         wake_lag = ch.lag_deg(m.crossings(*found["v(out)"], vdd / 2, "rise"),
                               m.crossings(*found[PH[SEARCH_SEL]], vdd / 2, "rise"), t_run + ch.AFTER_RUN, search_end)
         try:
-            bad, checked = ch.div8_miscounts(chip.data([ch.RING_NODE, "v(div8)"]), t_run + ch.AFTER_RUN, vdd)
+            bad, checked = ch.div8_miscounts(chip.data([*ch.RING, "v(div8)"]), t_run + ch.AFTER_RUN, vdd)
         except m.MeasureError as error:
             bad, checked = str(error), 0
         runs = []

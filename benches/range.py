@@ -46,7 +46,7 @@ def startup(chip, t_run):
         edges = []
         for name in PHR:
             t, v = data[name]
-            edges.append(ch.ring_edges(t, v, t_run))
+            edges.append(ch.node_edges(t, v, t_run))
         try:
             return m.startup(t_run, edges)
         except m.MeasureError as error:
@@ -57,7 +57,7 @@ def startup(chip, t_run):
 def div8_check(chip, t_run, what):
     """(miscounted intervals, intervals checked, error) of div8 against the ring since run."""
     try:
-        bad, checked = ch.div8_miscounts(chip.data([ch.RING_NODE, "v(div8)"]), t_run + ch.AFTER_RUN, chip.vdd)
+        bad, checked = ch.div8_miscounts(chip.data([*ch.RING, "v(div8)"]), t_run + ch.AFTER_RUN, chip.vdd)
         return bad, checked, None
     except m.MeasureError as error:
         return None, 0, f"div8 at {what}: {error}"

@@ -14,7 +14,7 @@ from . import fixture as fx
 from . import measure as m
 from .runner import RunError, Spice
 
-RING_NODE = "v(xdut.xcore.phr0)"     # the ring itself (ph_r[0]), not a buffer after it
+RING = ("v(xdut.xcore.phr0)", "v(xdut.xcore.phr4)")   # the ring itself: ph_r[0] and its complement
 RUN_NODE = "v(xdut.run)"
 FREE_CYCLES = 10                     # the free-running frequency: mean period over 10 cycles
 AFTER_RUN = 3e-9                     # ... after 3 ns from run (architecture section 4)
@@ -30,7 +30,7 @@ class Chip:
 
     def __init__(self, session, name, vectors, tstop_s, step_ps, start):
         self.vdd, self.state = session.vdd, dict(start)
-        vectors = list(dict.fromkeys([RING_NODE, RUN_NODE, "v(div8)", "v(refclk)", *vectors]))
+        vectors = list(dict.fromkeys([*RING, RUN_NODE, "v(div8)", "v(refclk)", *vectors]))
         self.spice = Spice(session, name, fx.whole(session.vdd, start), vectors, step_ps, tstop_s)
         self.now = 0.0
 
@@ -56,15 +56,29 @@ class Chip:
         return self.spice.close()
 
 
-def ring_edges(t, v, start, stop=None):
-    """Rising crossings of a ring node (0..vring) in [start, stop] at the middle of its own swing there."""
+def node_edges(t, v, start, stop=None):
+    """Rising crossings of one ring node (0..vring) in [start, stop] at the middle of its own swing there."""
     keep = (t >= start) & (t <= (stop if stop is not None else t[-1]))
     seg = v[keep]
     if seg.size < 2 or seg.max() - seg.min() < 0.1:
         swing = seg.max() - seg.min() if seg.size else 0.0
         raise m.MeasureError(f"the ring node swings {swing:.3f} V after {start * 1e9:.2f} ns: not running")
-    edges = m.crossings(t[keep], seg, 0.5 * (seg.max() + seg.min()), "rise")
-    return edges
+    return m.crossings(t[keep], seg, 0.5 * (seg.max() + seg.min()), "rise")
+
+
+def ring_edges(data, start, stop=None):
+    """Rising zero crossings of ph_r[0] - ph_r[4] in [start, stop]: one a ring cycle whatever vring
+    (the code changes vring, so no one threshold on a single node serves a whole search)."""
+    t, p = data[RING[0]]
+    t4, n = data[RING[1]]
+    if t.shape != t4.shape or np.any(t != t4):
+        raise m.MeasureError("the ring's two nodes are not on one time scale")
+    keep = (t >= start) & (t <= (stop if stop is not None else t[-1]))
+    diff = (p - n)[keep]
+    if diff.size < 2 or diff.max() - diff.min() < 0.2:
+        swing = diff.max() - diff.min() if diff.size else 0.0
+        raise m.MeasureError(f"the ring swings {swing:.3f} V differentially after {start * 1e9:.2f} ns: not running")
+    return m.crossings(t[keep], diff, 0.0, "rise")
 
 
 def run_time(chip, en_time, limit_refs=6):
@@ -112,8 +126,7 @@ class FreeRunning:
         for _ in range(MORE_CYCLES // SLIDE + 2):
             if chip.now < end:
                 chip.run_to(end)
-            t, v = chip.data([RING_NODE])[RING_NODE]
-            edges = ring_edges(t, v, start)
+            edges = ring_edges(chip.data(list(RING)), start)
             if edges.size >= 3:
                 rate = (edges.size - 1) / (edges[-1] - edges[0])
             for i in range(edges.size - want + 1):
@@ -135,8 +148,7 @@ def div8_miscounts(data, after, vdd):
     """Intervals between successive div8 rising edges after `after` that do not hold exactly eight
     rising edges of the ring: each is a pulse the selector or prescaler dropped or added. Returns
     (miscounted intervals, intervals checked)."""
-    t, v = data[RING_NODE]
-    ring = ring_edges(t, v, after)
+    ring = ring_edges(data, after)
     td, vd = data["v(div8)"]
     div = m.crossings(td, vd, vdd / 2, "rise")
     div = div[div > after]

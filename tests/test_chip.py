@@ -27,7 +27,7 @@ def ring_and_div8(drop=None, period=285.7e-12, cycles=160):
     t_end = ring[-1] + period
     t, vr = square(ring, period / 2, t_end, level=0.8)
     _, vd = square(div, 4 * period, t_end)
-    return {ch.RING_NODE: (t, vr), "v(div8)": (t, vd)}
+    return {ch.RING[0]: (t, vr), ch.RING[1]: (t, 0.8 - vr), "v(div8)": (t, vd)}
 
 
 def test_a_clean_divider_has_no_miscount():
@@ -51,8 +51,23 @@ def test_a_dead_divider_fails():
 
 def test_a_ring_that_does_not_swing_fails():
     t = np.linspace(0, 10e-9, 1000)
+    flat = np.full_like(t, 0.4)
     with pytest.raises(m.MeasureError):
-        ch.ring_edges(t, np.full_like(t, 0.4), 0.0)
+        ch.node_edges(t, flat, 0.0)
+    with pytest.raises(m.MeasureError):
+        ch.ring_edges({ch.RING[0]: (t, flat), ch.RING[1]: (t, flat)}, 0.0)
+
+
+def test_ring_edges_follow_a_falling_supply():
+    """A ring whose swing shrinks from 1.1 to 0.6 V (a code change) still gives one edge a cycle."""
+    period = 285.7e-12
+    t = np.arange(0.0, 20e-9, 1e-12)
+    swing = np.interp(t, [0, 10e-9, 20e-9], [1.1, 1.1, 0.6])
+    wave = 0.5 * (1 + np.sign(np.sin(2 * np.pi * t / period + 0.3)))
+    data = {ch.RING[0]: (t, swing * wave), ch.RING[1]: (t, swing * (1 - wave))}
+    edges = ch.ring_edges(data, 0.0)
+    assert np.diff(edges) == pytest.approx(period, abs=2e-12)
+    assert edges.size == pytest.approx(20e-9 / period, abs=1.5)
 
 
 def test_the_lag_of_out_behind_its_phase():
