@@ -10,7 +10,8 @@ the code was searched on (review finding F1):
 2. The search of architecture section 3 (gamutphase/search.py), once taking floor(x) and once
    ceil(x) at every trial, with the code changed while the ring runs, one clock-to-output after a
    refclk edge, as the logic changes it; a trial is settling plus ten ring cycles (FreeRunning).
-   Every interval between div8 edges during the search must hold exactly eight ring cycles.
+   Every interval between div8 edges in a trial's settled stretch (from its settled window to the
+   next code change, where the logic would count) must hold exactly eight ring cycles.
 3. For each distinct end code, worst |e| first: sleep (en = 0 for SLEEP_REFS reference periods, the
    logic sets the code, inj_en = 1 and sel = 0), the ring checked at rest, then a wake from rest. The
    worst code holds sel = 0 to 100 ns after en (wake and lock), the other to 64 ns; then sel = 0..7
@@ -153,7 +154,7 @@ def main():
         wake_lag = ch.lag_deg(m.crossings(*found["v(out)"], vdd / 2, "rise"),
                               m.crossings(*found[PH[SEARCH_SEL]], vdd / 2, "rise"), t_run + ch.AFTER_RUN, search_end)
         try:
-            bad, checked = ch.div8_miscounts(chip.data([*ch.RING, "v(div8)"]), t_run + ch.AFTER_RUN, vdd)
+            bad, checked = ch.div8_miscounts(chip.data([*ch.RING, "v(div8)"]), ring.settled(search_end), vdd)
         except m.MeasureError as error:
             bad, checked = str(error), 0
         runs = []

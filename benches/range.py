@@ -17,6 +17,7 @@ Prints f_low_ghz f_high_ghz step_pct start_ns (the worse of codes 0 and 255), di
 f_code<N>_ghz and step_code<N>_pct for every code simulated, and the cost.
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -57,7 +58,7 @@ def startup(chip, t_run):
 def div8_check(chip, t_run, what):
     """(miscounted intervals, intervals checked, error) of div8 against the ring since run."""
     try:
-        bad, checked = ch.div8_miscounts(chip.data([*ch.RING, "v(div8)"]), t_run + ch.AFTER_RUN, chip.vdd)
+        bad, checked = ch.div8_miscounts(chip.data([*ch.RING, "v(div8)"]), [(t_run + ch.AFTER_RUN, math.inf)], chip.vdd)
         return bad, checked, None
     except m.MeasureError as error:
         return None, 0, f"div8 at {what}: {error}"

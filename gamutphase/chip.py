@@ -104,7 +104,18 @@ class FreeRunning:
     def __init__(self, chip, first_code, run_at, on_edges=True):
         self.chip, self.on_edges, self.cache = chip, on_edges, {}
         self.trials = []          # (code, start of its window, end of its window), in simulated order
+        self.changes = []         # times at which the code was changed
         self.current, self.ready_at = first_code, run_at + AFTER_RUN
+
+    def settled(self, end):
+        """Each trial's stretch at a steady code: from the start of its settled window to the next
+        code change (or `end`). The logic counts div8 only there: it waits 8 reference periods after
+        a code change before its window opens (architecture section 3)."""
+        spans = []
+        for _, start, _ in self.trials:
+            later = [t for t in self.changes if t > start]
+            spans.append((start, min(later) if later else end))
+        return spans
 
     def __call__(self, code):
         if code not in self.cache:
@@ -116,6 +127,7 @@ class FreeRunning:
         if code != self.current:
             at = fx.logic_time(fx.edge_after(chip.now)) if self.on_edges else chip.now + 1e-12
             chip.set(at, **fx.levels(code=code))
+            self.changes.append(at)
             self.current, self.ready_at = code, at + SETTLE
         # the record a trial needs, from the frequency of the nearest code known (the carrier if none)
         nearest = min(self.cache, key=lambda known: abs(known - code), default=None)
@@ -144,16 +156,19 @@ class FreeRunning:
         raise m.MeasureError(f"code {code}: the ring's period was still moving after {MORE_CYCLES} more cycles")
 
 
-def div8_miscounts(data, after, vdd):
-    """Intervals between successive div8 rising edges after `after` that do not hold exactly eight
-    rising edges of the ring: each is a pulse the selector or prescaler dropped or added. Returns
-    (miscounted intervals, intervals checked)."""
-    ring = ring_edges(data, after)
+def div8_miscounts(data, spans, vdd):
+    """Intervals between successive div8 rising edges inside one of `spans` ((start, stop) pairs, s)
+    that do not hold exactly eight rising edges of the ring: each is a pulse the selector or
+    prescaler dropped or added. Returns (miscounted intervals, intervals checked)."""
+    ring = ring_edges(data, min(start for start, _ in spans))
     td, vd = data["v(div8)"]
     div = m.crossings(td, vd, vdd / 2, "rise")
-    div = div[div > after]
-    m.need(div, 3, "div8 edges")
-    counts = np.diff(np.searchsorted(ring, div, side="left"))    # ring edges in [div_i, div_i+1)
+    counts = []
+    for start, stop in spans:
+        inside = div[(div > start) & (div < stop)]
+        counts.extend(np.diff(np.searchsorted(ring, inside, side="left")))    # ring edges in [div_i, div_i+1)
+    counts = np.asarray(counts, dtype=int)
+    m.need(counts, 2, "div8 intervals")
     return int(np.count_nonzero(counts != 8)), int(counts.size)
 
 

@@ -31,14 +31,30 @@ def ring_and_div8(drop=None, period=285.7e-12, cycles=160):
 
 
 def test_a_clean_divider_has_no_miscount():
-    bad, checked = ch.div8_miscounts(ring_and_div8(), 0.0, VDD)
+    bad, checked = ch.div8_miscounts(ring_and_div8(), [(0.0, 1.0)], VDD)
     assert bad == 0
     assert checked >= 15
 
 
 def test_a_swallowed_pulse_is_one_miscount():
-    bad, _ = ch.div8_miscounts(ring_and_div8(drop=50), 0.0, VDD)
+    bad, _ = ch.div8_miscounts(ring_and_div8(drop=50), [(0.0, 1.0)], VDD)
     assert bad == 1
+
+
+def test_a_pulse_swallowed_outside_the_spans_is_not_counted():
+    # pulse 50 falls at about 15.3 ns: a span that ends before it sees no miscount, one over it sees it
+    data = ring_and_div8(drop=50)
+    assert ch.div8_miscounts(data, [(0.0, 13e-9)], VDD)[0] == 0
+    assert ch.div8_miscounts(data, [(0.0, 13e-9), (14e-9, 30e-9)], VDD)[0] == 1
+
+
+def test_settled_spans_run_from_each_window_to_the_next_code_change():
+    ring = ch.FreeRunning.__new__(ch.FreeRunning)
+    ring.trials = [(128, 5e-9, 8e-9), (96, 12e-9, 15e-9)]
+    ring.changes = [10e-9, 17e-9]
+    assert ring.settled(20e-9) == [(5e-9, 10e-9), (12e-9, 17e-9)]
+    ring.changes = [10e-9]
+    assert ring.settled(20e-9) == [(5e-9, 10e-9), (12e-9, 20e-9)]
 
 
 def test_a_dead_divider_fails():
@@ -46,7 +62,7 @@ def test_a_dead_divider_fails():
     t, _ = data["v(div8)"]
     data["v(div8)"] = (t, np.zeros_like(t))
     with pytest.raises(m.MeasureError):
-        ch.div8_miscounts(data, 0.0, VDD)
+        ch.div8_miscounts(data, [(0.0, 1.0)], VDD)
 
 
 def test_a_ring_that_does_not_swing_fails():
