@@ -184,3 +184,50 @@ shorter second end-code run.
 26. **The planted fault can't be caught yet.** The fault targets dcc_stable, which fails at slow and
     slow_cold without it (no DCC output there), so `faults` reports that it catches nothing; it is
     on the pending list until the DCC runs at the slow corners.
+
+## Whole-circuit benches in one session (review findings F1, F2, F9, F10)
+
+Runs named below, each `signoff sim signoff/gamutphase.toml carrier --corner tt --samples 0`: m1 on
+commit 3bb409e (the first circuit); a1 on the first circuit with the selector group's first round
+(commit 9444138) merged in.
+
+27. **Search and lock on different mismatch draws (F1).** Each search trial was its own ngspice
+    process on a `core` + `phsel` deck, the locked run another process on the whole circuit; draws
+    follow instance order, so in a sample the ring that locked was not the ring searched. Fix:
+    `carrier` and `range` run one ngspice session a corner or sample in pipe mode (`ngspice -p`,
+    `gamutphase/runner.py`): the transient stops at each logic event (`stop when time=`), the pin's
+    source is altered and the run resumes; the code changes while the ring runs, one clock-to-output
+    after a refclk edge, as the logic changes it. Every deck starts from 0 V (`uic`) in sleep, so no
+    operating point is needed at slow_cold and nothing is retried.
+28. **Maximum step for the long runs.** On the first circuit's core, free-running at code 128, tt,
+    12 ns, one deck run at each maximum step with trap: against 2 ps the period reads +0.085 % at 5 ps,
+    +0.39 % at 10 ps and +1.55 % at 20 ps; the phase between ph_r[0] and ph_r[1] moves 0.012 deg at
+    10 ps, the DCC output's duty 0.07 %; cost 38.7 s at 5 ps against 23.3 s at 10 ps. The whole-
+    circuit benches use 10 ps: the search measures frequency differences between codes taken with
+    the same step, and the phase and duty errors are far inside their budgets. reltol = 2e-3 instead
+    of 1e-3 saved nothing (9491 against 9659 iterations on 25 ns at tt).
+29. **div8 miscounted at code changes with one threshold on ph_r[0].** A ring edge taken where
+    ph_r[0] crosses a fixed level misses cycles when the code moves vring (the node's swing moves
+    past the level). Fix: ring edges are the zero crossings of ph_r[0] - ph_r[4] (`chip.ring_edges`).
+30. **div8 counted over the whole search caught pulses lost while the code moved the ring.** With
+    the first circuit's DCC (AC-coupled first stage) a code step leaves one narrow pulse at a ph
+    output about 1 ns after the step, which the selector drops (carrier at tt in the sign-off run of
+    commit 1864382: 2 of 21 intervals; run a1: one interval at 13.46 ns, across the change from
+    code 128 to 96). The calibration logic counts only after
+    8 reference periods at a new code (architecture section 3), so such a pulse never enters a count.
+    Fix: `carrier` checks div8 in each trial's settled stretch (from its settled window to the next
+    code change), as the logic would count; at tt the first circuit then passes (run m1: 8 intervals
+    checked, none miscounted; lock 18.7 ppm, phase 1.84 deg, wake 13.8 ns, 7.62 mW, 19.5 CPU-min,
+    3.62 CPU-s per simulated ns, 323 ns simulated).
+31. **First-round ring in the whole circuit: no lock.** Ring group round 1 with the first-round
+    selector and the first circuit's DCC, carrier at tt: search 9 trials in 79 ns, end codes 50
+    (+0.42 %) and 49 (-0.10 %), lock 12001 and 16797 ppm (not locked), 11.9 mW, 19.9 CPU-min.
+    Cause: the injection cannot pull even the ring's shift between free running and injection
+    (ring notes R16). Fix: the ring group's second round (lock first).
+32. **First-round selector in the whole circuit drops pulses at a steady select.** With the first
+    circuit's ring and DCC, carrier at tt (run a1): locked (0.20 and 31.7 ppm) and phase 0.88 deg
+    at code 123, but at code 126 (+0.70 %) out misses one falling edge in the second period of
+    sel = 7 (207.5 ns: ph7 swings 0.08 to 1.12 V normally, out stays high for a cycle) and in the
+    first periods of sel = 2 and 6, so the phase measure finds 7 pulses in a reference period.
+    Cause not found from the saved nodes (the selector's inner nets were not saved); passed to the
+    selector group's second round.
