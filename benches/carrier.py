@@ -149,10 +149,13 @@ def main():
         ring = ch.FreeRunning(chip, 128, t_run)
         codes = search.end_codes(ring, fx.F_REF)
         search_end = chip.now
-        # F14: the selector woke on sel = 3 (its flops reset to 0 in sleep): out must follow ph[3]
+        # F14: the selector woke on sel = 3 (its flops reset to 0 in sleep): out must follow ph[3].
+        # Taken over the last trial's settled stretch, whose code is next to the carrier, so that
+        # the lag in degrees compares with the locked run's (the path's delay is nearly fixed in ps).
         found = chip.data(["v(out)", PH[SEARCH_SEL]])
+        last_start, last_stop = ring.settled(search_end)[-1]
         wake_lag = ch.lag_deg(m.crossings(*found["v(out)"], vdd / 2, "rise"),
-                              m.crossings(*found[PH[SEARCH_SEL]], vdd / 2, "rise"), t_run + ch.AFTER_RUN, search_end)
+                              m.crossings(*found[PH[SEARCH_SEL]], vdd / 2, "rise"), last_start, last_stop)
         try:
             bad, checked = ch.div8_miscounts(chip.data([*ch.RING, "v(div8)"]), ring.settled(search_end), vdd)
         except m.MeasureError as error:
