@@ -5,8 +5,9 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gamutphase.toml
 PYTHON   ?= python3
+JOBS     ?= 8
 
-.PHONY: all setup netlist carrier test unit signoff wake-sweep clean
+.PHONY: all setup netlist carrier test unit signoff wake-sweep crossed clean
 
 all: netlist
 
@@ -44,6 +45,13 @@ signoff:
 wake-sweep: setup netlist
 	signoff sim $(CONFIG) carrier --corner tt,slow,slow_cold,fast,fast_cold --samples 0 \
 	  --at en_step=0,1,2,3,4,5,6,7 | tee docs/wake-sweep.txt
+
+# Each block's shortest bench once at the crossed corners of benches/crossed.toml (not in CI; the
+# record, failures included, in docs/crossed-corners.txt).
+crossed: setup netlist
+	{ echo "# Written by make crossed (benches/crossed.toml): schematic, the circuit of this commit"; \
+	  signoff sim benches/crossed.toml range dcc sleep -j $(JOBS) --samples 0 --out build/signoff/crossed \
+	    --corner sf,fs,ss_bcs,ff_wcs,ff_lowv_hot,ss_highv_cold,tt_cold,tt_hot 2>&1; } | tee docs/crossed-corners.txt
 
 clean:
 	rm -rf build spec

@@ -231,3 +231,79 @@ commit 3bb409e (the first circuit); a1 on the first circuit with the selector gr
     first periods of sel = 2 and 6, so the phase measure finds 7 pulses in a reference period.
     Cause not found from the saved nodes (the selector's inner nets were not saved); passed to the
     selector group's second round.
+
+## Second round of the block groups, and why this circuit does not take it yet
+
+The three block groups (ring, bank and injection; duty-correction buffer; selector, prescaler and
+driver) were redesigned on side branches for the corners and mismatch, each with its own block
+benches (`benches/ring.toml`, `benches/dcc.toml`, `benches/sel.toml` there). The branches are kept in
+this repository's history (merge commits that take none of their files); their notes, with every
+attempt and its run, are `docs/notes-ring.md`, `docs/notes-dcc.md` and `docs/notes-sel.md` on those
+commits. The whole circuit of this commit is still the first circuit: with each new block in it the
+function row fails at tt (notes 33 to 35), and `function_tt` must hold.
+
+33. **New DCC in the whole circuit: the wake takes 30 ns and the second code's lock window reads the
+    settling.** The DC-coupled crossing detector (DCC branch at 7b90d2b: both edges from the crossings
+    of the pair, inputs 0.85 to 1.5 fF, duty 50.1 to 50.6 % in the eight tt samples, fault caught at
+    tt, fast and fast_cold) with the selector branch at 47da7aa and the first circuit's ring; carrier
+    at tt (run a2): code 122 locked (7.65 ppm), phase 1.14 deg, duty 50.38 to 50.45 %, 11.1 mW; but
+    after the 4-period sleep the DCC outputs start at about 30 % (ph[0]) and 24 % duty (ph[4]), the
+    selector passes nothing for 9 to 20 ns after en, ph[0]'s phase moves 193 to 211 deg over 7 to
+    30 ns, and code 119's lock figure (27 to 64 ns after en) reads 518 ppm: no phase or duty figure
+    (F2 works as meant), function fails. Cause: the buffer's wake from sleep (its integrator and
+    filter start far from the running point); fixed in the DCC group's third round (note 38).
+34. **New selector with the first circuit's DCC: one pulse lost a reference period.** Selector branch
+    at e786cc8 (two-level 4:1 then 2:1, per-phase devices as separate unit instances, div8 exact to
+    4.35 / 4.38 GHz at slow / slow_cold in its block bench) with the first circuit's ring and DCC;
+    carrier at tt (run c2): both codes lock (0.17 and 73.7 ppm), phase 1.02 deg and duty 49.8 to
+    50.2 % at code 123, 9.18 mW, but at code 126 (+0.67 %) out loses one pulse every reference period
+    at a steady select (207.2 and 209.5 ns at sel = 7), so that code's phase is not measured and the
+    phase row would fall from met to unmeasured at tt. Run a1 (its first round) showed the same. With
+    the new DCC (run a2, code 122, +0.77 %) no pulse was lost. Cause, not confirmed: the old DCC
+    passes the narrow pulse that the injection makes once a reference period when the ring is
+    detuned, and the new selector, sized for an input of two inv_2 (7.0 um of gate), drops it. The
+    selector and the new DCC go in together.
+35. **Selector second round, block figures** (branch at e786cc8; block runs there, schematic): div8
+    exact to 6.12 / 4.35 / 4.38 / 8.20 / 8.21 GHz at tt / slow / slow_cold / fast / fast_cold (first
+    round 6.13 / 3.63 / 3.96 / 8.22 / 8.22); skew 0.02 to 0.03 ps at tt and the fast corners; grid
+    deviation at out over the eight tt samples 1.29 to 2.53 deg (first round 1.37 to 6.08; target
+    1.0): the per-instance length draw (2 nm, 1.5 % of current at 0.13 um) sets it even with units;
+    at ss a select change lands about 5 cycles late (the retiming flop's two clock phases are 50 ps
+    apart, so a C2MOS stage is transparent for 57 ps), so the duty spread between selects is 13.8 /
+    15.0 % and R7 1.24 to 1.39 ps at slow / slow_cold. 259 MOS in phsel (first round 153).
+36. **DCC second round, block figures** (branch at d537552): output stage for two inv_2; at tt,
+    fast and fast_cold overshoot 2.2 / 6.6 / 13.0 %, duty 50.0 to 50.7 %, loop gain 33 to 55; no output
+    at slow and slow_cold in any of the attempts (first stage held to about 1 um of gate by the
+    1.5 fF input budget: its edges at ss, 1.08 V are 100 to 140 ps and the chain after it multiplies
+    the duty error by 1.5 to 2.5 a stage); an AC-coupled first stage held at its trip point by a
+    Mohm DC path gave output at all five corners with ideal resistors, but the kit's rhigh puts about
+    8 fF per Mohm at each end on that node and the loop then does not lock; delay spread over the
+    eight samples sigma 2.18 ps against 0.5 ps.
+37. **Ring second round, block figures** (branch at 7525840; `ring_lock` and `ring_range` there,
+    schematic, code given at tt and slow_cold, searched at the others). A pulse on stage 0 can delay
+    ph_r[0]'s rising edge by holding it (up to 90 deg at tt, 163 deg at ss, -40 C with 6u/8u
+    switches) but can advance the ring by no more than about 6 deg, since stage 0's own inputs pull
+    it back: the ring locks only while the delay asked, 2880 (e + d) deg, stays inside a window. Fix:
+    switches 6u/8u, a pulse of about 0.6 T from a three-inverter replica on vring, and a pre-shift d:
+    inj_en takes 9 of the bank's 96 reference units out of its diode (+10 % current, +4 to 6 % of f)
+    so that the window sits on the searched code. Lock at -1, 0 and +1 % at tt, fast and fast_cold;
+    at slow and slow_cold -1 and 0 % lock and +1 % loses a carrier pulse (a share of current moves f
+    by only 0.4 to 0.63 of it at ss); +/-2 % not run; wake at e = 0 15.9 to 27 ns; injection
+    disturbance 1.9 to 2.2 deg at tt and the fast corners (budget 1.5), 0.41 to 0.44 at the slow.
+    Cost of the fix: f(255) at slow 3.92 GHz (4.015 before; budget 4.0, row 3.85). Sleep of ring and
+    bank 5.16 uA at fast (budget 2). The first round's attempts are R1 to R20 there, this round's
+    R21 to R27, and every lock attempt (1 to 12, failures too) is in its `docs/lock-range.txt`.
+38. **DCC third round: the wake.** Cause (block bench `dcc_wake` on the DCC branch, a parked
+    ring-like source released 2.3 to 4.6 ns after en): while the ring is parked the buffer's output
+    sits still, its filters were joined at en, so the amplifier read a full-scale error and moved
+    vdcc 0.1 to 0.2 V before the first ring edge; the loop then swung out to 91 % duty (a 9 % pulse);
+    and vdcc's start came by charge sharing through a 0.3u/0.6u switch, about 10 ns. Fix (80 MOS, from
+    60): an activity detector (a switched-capacitor pump on the output) raises `act` after about
+    three output periods, which a parked ring never does; until then the filter nodes are shorted,
+    the amplifier is cut from vdcc and a wide path presets vdcc to 0.52 VDD in under 1 ns; the slow
+    switch stays as the permanent path (widening it raised the fast_cold overshoot from 13 to
+    23.5 %: it is a lead-lag the loop's phase margin relies on). Block figures (branch at a3f0e82):
+    wake to 48..52 % and 1 deg at most 12.8 ns at tt, fast and fast_cold, after a long and a short
+    sleep alike, no pulse narrower than 43 % of a period after the first 3 ns; dcc overshoot 0.6 /
+    4.4 / 10.7 % at tt / fast / fast_cold; duty 50.06 to 50.57 % in the eight tt samples; fault
+    caught at those three corners; slow corners still without output.

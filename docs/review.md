@@ -24,3 +24,25 @@ named bench or test was executed on this schematic; the figures are in the READM
 | C2 | Logic flops clocked in sleep would exceed 10 uA, and the sleep bench omits the logic. | Logic not built yet: its description (pending list) stops refclk to every logic flop, code register included, at one clock gate that the wake request opens asynchronously, and adds the routed logic's sleep current, refclk running, to `idd_ua`. | not built yet (listed) |
 | C3 | A sticky bit 7 set at 128 rejects a count of 128, which the rule keeps. | Logic not built yet: its description (pending list) swallows the first div8 edge of each window so bit 7 sets on edge 129, and checks the RTL's end code against `gamutphase/search.py` with counts of 128 and 129. The rule itself is tested (`tests/test_search.py`). | not built yet (listed) |
 | C4 | The phase row must be measured at both end codes when they differ. | `carrier` simulates the locked run at each distinct end code of the floor and ceil searches and prints the worse `phase_dev_deg` and every `duty_pct` from both. | run at every corner and sample (carrier) |
+
+## Review of the first circuit (F1 to F14)
+
+Findings of the review held on the first circuit (2026-12-20), each with the test or run that shows
+it and its state in this commit. Figures: schematic, runs named in `docs/design-notes.md`.
+
+| id | finding, briefly | test or run that shows it | state |
+|---|---|---|---|
+| F1 | The search and the locked run simulated different mismatch draws. | `carrier`: one ngspice session a corner or sample on the whole circuit (pipe mode), the search with inj_en = 0, the code changed while the ring runs, then the locked runs in the same session; prints each end code's `freq_err_pct` from that session. | built; run at tt (design notes 27, 30) and in the sign-off run of this commit |
+| F2 | Phase and duty were taken from a run whose lock was never checked. | `carrier`: each end code's run prints `lock_ppm` over the 16 reference periods before its sweep (worse code to 100 ns, the other to 64 ns); over 100 ppm it gives no phase or duty figure and says why. | built; run (run a2 of design note 33 shows a refused figure) |
+| F3 | Injection strength not tied to the ring. | The ring group's lock-range bench (`ring_lock`, ring with injgen, detuned both ways) with its record `docs/lock-range.txt`. | not in this circuit (first circuit's injgen and switches); the ring group's second round (side branch) locks at -1 to +1 % at tt, fast and fast_cold and -1 to 0 % at slow and slow_cold, disturbance 1.9 to 2.2 deg at tt and the fast corners (design note 37); pending ring-lock-range |
+| F4 | The slow corners lack frequency. | `range` at slow and slow_cold: f(255) >= 4.0 GHz. | not in this circuit: f(255) 2.98 GHz at slow (pending range_high); the ring group's rounds reached 4.015 and then 3.92 GHz at slow on the side branch (design note 37) |
+| F5 | The DCC first stage cannot work at ss, 1.08 V, and discards half the signal. | `dcc` at every corner; `duty_mismatch`. | not in this circuit (first circuit's AC-coupled DCC: no output at slow and slow_cold); the DCC group's crossing detector (side branch) runs at tt, fast and fast_cold with duty 50.1 to 50.6 % in the eight samples and a wake of at most 12.8 ns, still no output at the slow corners (design notes 33, 36, 38) |
+| F6 | The selector is not the specified two-level 4:1 then 2:1. | `range` div8 check at code 255 at every corner; the selector group's `phsel` and `seltop` benches (`benches/sel.toml`). | not in this circuit (first circuit's selector: div8 fails at code 255 at tt, pending selector-top-frequency); the selector group's two-level selector (side branch) gives div8 exact to 4.35 / 4.38 GHz at slow / slow_cold (design note 35) |
+| F7 | Matched devices simulated with `m=`. | Separate instances in the bank (ring group) and the selector's per-phase units; the `range` step at the carries in the mismatch samples (make target) not built. | not in this circuit (the first circuit's bank uses m=); the side branches' bank and selector use separate unit instances; the carry-step make target is not built |
+| F8 | Leaf schematics written by generator scripts. | Reading `xschem/`: the generators are gone; each `.sch` is edited as a schematic with the reason for each size beside the device. | done |
+| F9 | CI took 61 to 109 minutes. | `.ci/run` wall time; cost per point printed by `carrier` and `range`. | run: CI took 3570 s for commit 1864382; pending ci-time |
+| F10 | The one-session `carrier` still exceeded the CI budget. | `carrier` prints `cost_cpu_min` and `cost_cpu_s_per_ns`; `.ci/run` wall time. | run: 19.5 CPU-minutes a point at tt (run m1), over the 12 asked; pending ci-time |
+| F11 | A ring parked by parallel devices must fight its own stage. | `make wake-sweep`. | `make wake-sweep` not run yet (pending wake-sweep-record); the side branch's ring starts from rest released together with the bank |
+| F12 | No gate level makes a transmission-gate switch hold its strength over corners. | The lock-range bench of F3 at every corner. | not in this circuit; the ring group's switches (side branch) have their sources at a rail and a vring-level pulse (design note 37) |
+| F13 | The work planned for the corners is larger than one sitting. | The pending list at each stop. | the work followed the order and its stop rule; what is not reached is on `signoff/pending` |
+| F14 | One-hot retiming flops can lock the selector out. | `carrier`: the search runs on sel = 3 after a wake (flops reset to sel = 0 in sleep); out must lag ph[3] as it lags ph[0] at sel = 0 (within 22.5 deg, taken at the last trial's code); `range` div8 check. | built in the bench; run at tt (run m1: 193.2 deg after the wake on sel = 3 against 194.1 at sel = 0); this circuit's selector is the first circuit's (one-hot flops); the side branch's selector retimes the binary sel |
