@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gamutphase.toml
 PYTHON   ?= python3
 
-.PHONY: all setup netlist carrier test unit signoff wake-sweep clean
+.PHONY: all setup netlist carrier test unit signoff wake-sweep ring-range lock-range clean
 
 all: netlist
 
@@ -44,6 +44,17 @@ signoff:
 wake-sweep: setup netlist
 	signoff sim $(CONFIG) carrier --corner tt,slow,slow_cold,fast,fast_cold --samples 0 \
 	  --at en_step=0,1,2,3,4,5,6,7 | tee docs/wake-sweep.txt
+
+# The ring group's block benches (benches/ring.toml): free-running range, steps, fine and start-up.
+ring-range: netlist
+	signoff sim benches/ring.toml ring_range --corner slow,slow_cold,fast,fast_cold,tt -j 2 \
+	  --out build/signoff/ring-range | tee docs/ring-range.txt
+
+# Lock range of the ring with injgen, detuned +/-2 % both ways, slow_cold and fast_cold first (review
+# finding F3); recorded in docs/lock-range.txt, failures too (about 5 CPU-minutes a corner).
+lock-range: netlist
+	signoff sim benches/ring.toml ring_lock --corner slow_cold,fast_cold,tt,slow,fast -j 2 \
+	  --out build/signoff/lock-range | tee docs/lock-range.txt
 
 clean:
 	rm -rf build spec

@@ -4,27 +4,28 @@
 * (skp = outp, skn = outn, the early copy of inp/inn). The one crossed connection is at stage 0's inputs
 * (inp0 = phr7 = outn3, inn0 = phr3 = outp3) and, following it, the skew inputs that reach across it
 * (stage 0: skp = phr6, skn = phr2; stage 1: skp = phr7, skn = phr3).
-* Each stage has its own footer (input NMOS sources -> VSS, gate run) and header (vring -> skew PMOS
-* sources, gate runb from the stage's own inverter on VDD, 12u NMOS: both release within ~50 ps at slow_cold).
-* A footer shared by the four stages was tried: the common tail is a sneak path (stage 0's outn -> its
-* input NMOS -> tail -> the on input NMOS of stages 1..3 -> their parked outp) and the ring parks wrong.
-* Parked (run = 0): footer and header off, every outp = 0, every outn = vring: the snapshot of the
-* running ring just before phr0 rises; stage 0 is the only stage whose NMOS inputs disagree with its
-* outputs, so it switches first on release.
-* Loads: every phr node carries one stage's drains, one NMOS gate, one skew PMOS gate and one inj_sw side
-* (the switch on stage 0, gates-off dummies on stages 1..3); the two dcc_buf inputs are outside.
+* Supply: the stages have no series footer or header; they run from vring, which ring_bank holds at
+* VSS until run and then feeds from its current sources. The ring starts from rest with its supply.
+* Start: injgen holds all four inj_sw on while vring rises (stage 0's through inj_p/inj_n, stages
+* 1..3's through park_p/park_n): every outp pulled low, every outn pulled high, the snapshot of the
+* 45-degree mode, with stage 0 the only stage whose inputs disagree. The hold ends with the end of an
+* injection pulse, so one edge leaves stage 0 (no common-mode or three-edge start). Afterwards
+* park_p = 0 and park_n = vring: stages 1..3 carry the same switch drains as stage 0, gates off.
+* Loads: every phr node carries one stage's drains, one NMOS gate, one skew PMOS gate, one NMOS and one
+* PMOS switch drain, 1 fF of estimated wire (in ring_stage); the two dcc_buf inputs are outside.
+* vring is a port: injgen's switch drivers and pulse replica run from it.
 .subckt ring VDD VSS en run inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4
-+ phr0 phr1 phr2 phr3 phr4 phr5 phr6 phr7
-* ring_stage ports: VDD VSS vring run inn inp skn skp outp outn
-xst0 VDD VSS vring run phr3 phr7 phr2 phr6 phr0 phr4 ring_stage
-xst1 VDD VSS vring run phr4 phr0 phr3 phr7 phr1 phr5 ring_stage
-xst2 VDD VSS vring run phr5 phr1 phr4 phr0 phr2 phr6 ring_stage
-xst3 VDD VSS vring run phr6 phr2 phr5 phr1 phr3 phr7 ring_stage
-* ring_bank ports: VDD VSS en c0..c7 f0..f4 vring
-xbank VDD VSS en c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 vring ring_bank
-* injection switch on stage 0; dummies (inj_p = VSS, inj_n = VDD) on stages 1..3
-xsw0 VDD VSS inj_p inj_n phr0 phr4 inj_sw
-xsw1 VDD VSS VSS VDD phr1 phr5 inj_sw
-xsw2 VDD VSS VSS VDD phr2 phr6 inj_sw
-xsw3 VDD VSS VSS VDD phr3 phr7 inj_sw
++ phr0 phr1 phr2 phr3 phr4 phr5 phr6 phr7 park_p park_n vring
+* ring_stage ports: VSS vring inn inp skn skp outp outn
+xst0 VSS vring phr3 phr7 phr2 phr6 phr0 phr4 ring_stage
+xst1 VSS vring phr4 phr0 phr3 phr7 phr1 phr5 ring_stage
+xst2 VSS vring phr5 phr1 phr4 phr0 phr2 phr6 ring_stage
+xst3 VSS vring phr6 phr2 phr5 phr1 phr3 phr7 ring_stage
+* ring_bank ports: VDD VSS en run c0..c7 f0..f4 vring
+xbank VDD VSS en run c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 vring ring_bank
+* inj_sw ports: VSS vring inj_p inj_n outp outn. Injection on stage 0; park (start hold) on 1..3.
+xsw0 VSS vring inj_p inj_n phr0 phr4 inj_sw
+xsw1 VSS vring park_p park_n phr1 phr5 inj_sw
+xsw2 VSS vring park_p park_n phr2 phr6 inj_sw
+xsw3 VSS vring park_p park_n phr3 phr7 inj_sw
 .ends ring

@@ -4,252 +4,495 @@ K {}
 V {}
 S {}
 E {}
-T {injgen: refclk -> PMOS pass latch MPX (transparent while refclk is low, D = en) -> NAND MN1/MP1 (gckb) -> inverter chain a1..a4; inj_n = NAND3(a1, a2, inj_en): a pulse of one inverter delay per rising edge. run: three set-latches (reset by en = 0): A set by a3 (end of pulse 1), B set by A & a4 (refclk low after it), R set by B & a3 (end of pulse 2, the first pulse one full period after en). run does not depend on inj_en. en = 0: x = 0 holds gckb high, refclk toggles only gates (no VDD current).} -500 -800 0 0 0 0.25 0.25 {}
+T {injgen: injection pulse generator and start sequencer. VDD domain: refclk passes the gating latch MPX (transparent only while refclk is low, D = en), so the first gate NAND(refclk, x) never starts or cuts a pulse mid-way (no runt); with en = 0, x = 0 and refclk toggles only that gate. a1 = gated refclk, a2..a4 its delayed copies. Five set-latches, all reset by en = 0, step once per reference edge: A (end of gated pulse 1), B (A and refclk low), R (B and pulse 2: run rises, at least one reference period after en; ring_bank releases vring), C (R and refclk low), H (C and pulse 3: the start hold ends). hold = R and not H, one reference period long, independent of inj_en, so the ring is released also during calibration. vring domain (every driver below is supplied from vring, so inj_p, inj_n, park_p, park_n swing 0..vring): g1 = gated refclk, d1..d3 a replica delay chain on vring whose delay tracks the ring's stage delay; pulse = g1 and d3 (about two ring stage delays wide, a fixed share of T at every corner); inj_n = not(pulse and inj_en, or hold), inj_p its complement; park_p = hold, park_n its complement. The hold ends with the end of pulse 3, so the ring leaves the hold in phase with the injection.} -500 -900 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -500 -340 0 0 {name=p3 lab=en}
-C {ipin.sym} -500 -310 0 0 {name=p4 lab=inj_en}
-C {ipin.sym} -500 -280 0 0 {name=p5 lab=refclk}
-C {opin.sym} -500 -250 0 0 {name=p6 lab=inj_p}
-C {opin.sym} -500 -220 0 0 {name=p7 lab=inj_n}
-C {opin.sym} -500 -190 0 0 {name=p8 lab=run}
+C {iopin.sym} -500 -340 0 0 {name=p3 lab=vring}
+C {ipin.sym} -500 -310 0 0 {name=p4 lab=en}
+C {ipin.sym} -500 -280 0 0 {name=p5 lab=inj_en}
+C {ipin.sym} -500 -250 0 0 {name=p6 lab=refclk}
+C {opin.sym} -500 -220 0 0 {name=p7 lab=inj_p}
+C {opin.sym} -500 -190 0 0 {name=p8 lab=inj_n}
+C {opin.sym} -500 -160 0 0 {name=p9 lab=park_p}
+C {opin.sym} -500 -130 0 0 {name=p10 lab=park_n}
+C {opin.sym} -500 -100 0 0 {name=p11 lab=run}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPEI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {enb} -60 250 0 0 0 0.15 0.15 {}
+T {enb inverter, minimum: drives three latch resets} -60 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=enb}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MNEI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enb inverter NMOS} 240 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 170 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} 280 200 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 320 230 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 200 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPX l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gating latch: passes en only while refclk is low, so en never cuts or starts a pulse mid-way (no runt); x is refreshed every low phase} 540 250 0 0 0 0.15 0.15 {}
+T {gating latch: passes en to x only while refclk is low} 540 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 170 0 0 {name=l9 lab=en}
 C {lab_pin.sym} 580 200 0 0 {name=l10 lab=refclk}
 C {lab_pin.sym} 620 230 0 0 {name=l11 lab=x}
 C {lab_pin.sym} 620 200 0 0 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MNX l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {en = 0: x = 0 at once (state reset, no float)} 840 250 0 0 0 0.15 0.15 {}
+T {en = 0: x = 0 at once (no float, gate closed)} 840 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 170 0 0 {name=l13 lab=x}
 C {lab_pin.sym} 880 200 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} 920 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 920 200 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MP1A l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {first gate: NAND(refclk, x)} 1140 250 0 0 0 0.15 0.15 {}
+T {first gate NAND(refclk, x): the only gate refclk drives} 1140 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 170 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1180 200 0 0 {name=l18 lab=refclk}
 C {lab_pin.sym} 1220 230 0 0 {name=l19 lab=gckb}
 C {lab_pin.sym} 1220 200 0 0 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MP1B l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND pull-up on x} 1440 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 170 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1480 200 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 1520 230 0 0 {name=l23 lab=gckb}
 C {lab_pin.sym} 1520 200 0 0 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MN1A l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, refclk side} 1740 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 170 0 0 {name=l25 lab=gckb}
 C {lab_pin.sym} 1780 200 0 0 {name=l26 lab=refclk}
 C {lab_pin.sym} 1820 230 0 0 {name=l27 lab=n1}
 C {lab_pin.sym} 1820 200 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MN1B l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, x side} 2040 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 170 0 0 {name=l29 lab=n1}
 C {lab_pin.sym} 2080 200 0 0 {name=l30 lab=x}
 C {lab_pin.sym} 2120 230 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2120 200 0 0 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MPA1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {a1 = gated refclk} -60 590 0 0 0 0.15 0.15 {}
+T {a1 = gated refclk (VDD level)} -60 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 510 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} -20 540 0 0 {name=l34 lab=gckb}
 C {lab_pin.sym} 20 570 0 0 {name=l35 lab=a1}
 C {lab_pin.sym} 20 540 0 0 {name=l36 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 540 0 0 {name=MNA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a1 inverter NMOS} 240 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 510 0 0 {name=l37 lab=a1}
 C {lab_pin.sym} 280 540 0 0 {name=l38 lab=gckb}
 C {lab_pin.sym} 320 570 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 320 540 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 540 0 0 {name=MPA2 l=0.25u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {delay a2 (0.8u/0.25u): sets the pulse width; a3, a4 time the run latches} 540 590 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 540 0 0 {name=MPA2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a2..a4: small delayed copies that time the latches (a3 = a1 two gates late, a4 its complement)} 540 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 510 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 580 540 0 0 {name=l42 lab=a1}
 C {lab_pin.sym} 620 570 0 0 {name=l43 lab=a2}
 C {lab_pin.sym} 620 540 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 540 0 0 {name=MNA2 l=0.25u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 540 0 0 {name=MNA2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a2 NMOS} 840 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 510 0 0 {name=l45 lab=a2}
 C {lab_pin.sym} 880 540 0 0 {name=l46 lab=a1}
 C {lab_pin.sym} 920 570 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 920 540 0 0 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 540 0 0 {name=MPA3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a3 PMOS} 1140 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 510 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1180 540 0 0 {name=l50 lab=a2}
 C {lab_pin.sym} 1220 570 0 0 {name=l51 lab=a3}
 C {lab_pin.sym} 1220 540 0 0 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 540 0 0 {name=MNA3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a3 NMOS} 1440 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 510 0 0 {name=l53 lab=a3}
 C {lab_pin.sym} 1480 540 0 0 {name=l54 lab=a2}
 C {lab_pin.sym} 1520 570 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1520 540 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 540 0 0 {name=MPA4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a4 PMOS} 1740 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 510 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1780 540 0 0 {name=l58 lab=a3}
 C {lab_pin.sym} 1820 570 0 0 {name=l59 lab=a4}
 C {lab_pin.sym} 1820 540 0 0 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 540 0 0 {name=MNA4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a4 NMOS} 2040 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 510 0 0 {name=l61 lab=a4}
 C {lab_pin.sym} 2080 540 0 0 {name=l62 lab=a3}
 C {lab_pin.sym} 2120 570 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 2120 540 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MP3A l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND3: inj_n low for a1 & a2 & inj_en (a2 = a1 one delay late): the pulse; drives the switch PMOS} -60 930 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MPRA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch A reset: en = 0 holds sa high (qa low)} -60 930 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 850 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} -20 880 0 0 {name=l66 lab=a1}
-C {lab_pin.sym} 20 910 0 0 {name=l67 lab=inj_n}
+C {lab_pin.sym} -20 880 0 0 {name=l66 lab=en}
+C {lab_pin.sym} 20 910 0 0 {name=l67 lab=sa}
 C {lab_pin.sym} 20 880 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 880 0 0 {name=MP3B l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 850 0 0 {name=l69 lab=VDD}
-C {lab_pin.sym} 280 880 0 0 {name=l70 lab=a2}
-C {lab_pin.sym} 320 910 0 0 {name=l71 lab=inj_n}
-C {lab_pin.sym} 320 880 0 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=MP3C l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=MNSA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {A set by a3 (gated pulse 1): overpowers the 0.15u keeper} 240 930 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 850 0 0 {name=l69 lab=sa}
+C {lab_pin.sym} 280 880 0 0 {name=l70 lab=a3}
+C {lab_pin.sym} 320 910 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 320 880 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=MPOA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {qa inverter, minimum} 540 930 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 850 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 580 880 0 0 {name=l74 lab=inj_en}
-C {lab_pin.sym} 620 910 0 0 {name=l75 lab=inj_n}
+C {lab_pin.sym} 580 880 0 0 {name=l74 lab=sa}
+C {lab_pin.sym} 620 910 0 0 {name=l75 lab=qa}
 C {lab_pin.sym} 620 880 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MN3A l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 850 0 0 {name=l77 lab=inj_n}
-C {lab_pin.sym} 880 880 0 0 {name=l78 lab=a1}
-C {lab_pin.sym} 920 910 0 0 {name=l79 lab=n3a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MNOA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {qa inverter NMOS} 840 930 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 850 0 0 {name=l77 lab=qa}
+C {lab_pin.sym} 880 880 0 0 {name=l78 lab=sa}
+C {lab_pin.sym} 920 910 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 920 880 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=MN3B l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 850 0 0 {name=l81 lab=n3a}
-C {lab_pin.sym} 1180 880 0 0 {name=l82 lab=a2}
-C {lab_pin.sym} 1220 910 0 0 {name=l83 lab=n3b}
-C {lab_pin.sym} 1220 880 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 880 0 0 {name=MN3C l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 850 0 0 {name=l85 lab=n3b}
-C {lab_pin.sym} 1480 880 0 0 {name=l86 lab=inj_en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=MPKA l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper high (set stack overpowers it)} 1140 930 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 850 0 0 {name=l81 lab=VDD}
+C {lab_pin.sym} 1180 880 0 0 {name=l82 lab=qa}
+C {lab_pin.sym} 1220 910 0 0 {name=l83 lab=sa}
+C {lab_pin.sym} 1220 880 0 0 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 880 0 0 {name=MNKA l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak keeper low (reset overpowers it)} 1440 930 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 850 0 0 {name=l85 lab=sa}
+C {lab_pin.sym} 1480 880 0 0 {name=l86 lab=qa}
 C {lab_pin.sym} 1520 910 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1520 880 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 880 0 0 {name=MPIP l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inj_p drives the switch NMOS} 1740 930 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1820 850 0 0 {name=l89 lab=VDD}
-C {lab_pin.sym} 1780 880 0 0 {name=l90 lab=inj_n}
-C {lab_pin.sym} 1820 910 0 0 {name=l91 lab=inj_p}
-C {lab_pin.sym} 1820 880 0 0 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 880 0 0 {name=MNIP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 850 0 0 {name=l93 lab=inj_p}
-C {lab_pin.sym} 2080 880 0 0 {name=l94 lab=inj_n}
-C {lab_pin.sym} 2120 910 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 2120 880 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1220 0 0 {name=MPRa l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch a reset (en = 0: s high, q low)} -60 1270 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 1190 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} -20 1220 0 0 {name=l98 lab=en}
-C {lab_pin.sym} 20 1250 0 0 {name=l99 lab=sa}
-C {lab_pin.sym} 20 1220 0 0 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1220 0 0 {name=MNSa0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {set stack} 240 1270 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 1190 0 0 {name=l101 lab=sa}
-C {lab_pin.sym} 280 1220 0 0 {name=l102 lab=a3}
-C {lab_pin.sym} 320 1250 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 320 1220 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1220 0 0 {name=MPOa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output inverter} 540 1270 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 1190 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} 580 1220 0 0 {name=l106 lab=sa}
-C {lab_pin.sym} 620 1250 0 0 {name=l107 lab=qa}
-C {lab_pin.sym} 620 1220 0 0 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1220 0 0 {name=MNOa l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1190 0 0 {name=l109 lab=qa}
-C {lab_pin.sym} 880 1220 0 0 {name=l110 lab=sa}
-C {lab_pin.sym} 920 1250 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 920 1220 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1220 0 0 {name=MPKa l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak keeper (set and reset overpower it)} 1140 1270 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 1190 0 0 {name=l113 lab=VDD}
-C {lab_pin.sym} 1180 1220 0 0 {name=l114 lab=qa}
-C {lab_pin.sym} 1220 1250 0 0 {name=l115 lab=sa}
-C {lab_pin.sym} 1220 1220 0 0 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1220 0 0 {name=MNKa l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1190 0 0 {name=l117 lab=sa}
-C {lab_pin.sym} 1480 1220 0 0 {name=l118 lab=qa}
-C {lab_pin.sym} 1520 1250 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 1520 1220 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1220 0 0 {name=MPRb l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch b reset (en = 0: s high, q low)} 1740 1270 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1820 1190 0 0 {name=l121 lab=VDD}
-C {lab_pin.sym} 1780 1220 0 0 {name=l122 lab=en}
-C {lab_pin.sym} 1820 1250 0 0 {name=l123 lab=sb}
-C {lab_pin.sym} 1820 1220 0 0 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1220 0 0 {name=MNSb0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {set stack} 2040 1270 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 1190 0 0 {name=l125 lab=sb}
-C {lab_pin.sym} 2080 1220 0 0 {name=l126 lab=a4}
-C {lab_pin.sym} 2120 1250 0 0 {name=l127 lab=tb0}
-C {lab_pin.sym} 2120 1220 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MNSb1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=l129 lab=tb0}
-C {lab_pin.sym} -20 1560 0 0 {name=l130 lab=qa}
-C {lab_pin.sym} 20 1590 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 20 1560 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1560 0 0 {name=MPOb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output inverter} 240 1610 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 1530 0 0 {name=l133 lab=VDD}
-C {lab_pin.sym} 280 1560 0 0 {name=l134 lab=sb}
-C {lab_pin.sym} 320 1590 0 0 {name=l135 lab=qb}
-C {lab_pin.sym} 320 1560 0 0 {name=l136 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1560 0 0 {name=MNOb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1530 0 0 {name=l137 lab=qb}
-C {lab_pin.sym} 580 1560 0 0 {name=l138 lab=sb}
-C {lab_pin.sym} 620 1590 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 620 1560 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1560 0 0 {name=MPKb l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak keeper (set and reset overpower it)} 840 1610 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 1530 0 0 {name=l141 lab=VDD}
-C {lab_pin.sym} 880 1560 0 0 {name=l142 lab=qb}
-C {lab_pin.sym} 920 1590 0 0 {name=l143 lab=sb}
-C {lab_pin.sym} 920 1560 0 0 {name=l144 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=MNKb l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 0 {name=l145 lab=sb}
-C {lab_pin.sym} 1180 1560 0 0 {name=l146 lab=qb}
-C {lab_pin.sym} 1220 1590 0 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 1220 1560 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1560 0 0 {name=MPRr l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch r reset (en = 0: s high, q low)} 1440 1610 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 1530 0 0 {name=l149 lab=VDD}
-C {lab_pin.sym} 1480 1560 0 0 {name=l150 lab=en}
-C {lab_pin.sym} 1520 1590 0 0 {name=l151 lab=sr}
-C {lab_pin.sym} 1520 1560 0 0 {name=l152 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1560 0 0 {name=MNSr0 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {set stack} 1740 1610 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1820 1530 0 0 {name=l153 lab=sr}
-C {lab_pin.sym} 1780 1560 0 0 {name=l154 lab=a3}
-C {lab_pin.sym} 1820 1590 0 0 {name=l155 lab=tr0}
-C {lab_pin.sym} 1820 1560 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1560 0 0 {name=MNSr1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1530 0 0 {name=l157 lab=tr0}
-C {lab_pin.sym} 2080 1560 0 0 {name=l158 lab=qb}
-C {lab_pin.sym} 2120 1590 0 0 {name=l159 lab=VSS}
-C {lab_pin.sym} 2120 1560 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MPOr l=0.13u w=24.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output inverter 24.0u/12.0u: drives run (~0.7 pF: 4 footers of 120u and the runb inverters)} -60 1950 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 1870 0 0 {name=l161 lab=VDD}
-C {lab_pin.sym} -20 1900 0 0 {name=l162 lab=sr}
-C {lab_pin.sym} 20 1930 0 0 {name=l163 lab=run}
-C {lab_pin.sym} 20 1900 0 0 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1900 0 0 {name=MNOr l=0.13u w=12.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1870 0 0 {name=l165 lab=run}
-C {lab_pin.sym} 280 1900 0 0 {name=l166 lab=sr}
-C {lab_pin.sym} 320 1930 0 0 {name=l167 lab=VSS}
-C {lab_pin.sym} 320 1900 0 0 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1900 0 0 {name=MPKr l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak keeper (set and reset overpower it)} 540 1950 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 1870 0 0 {name=l169 lab=VDD}
-C {lab_pin.sym} 580 1900 0 0 {name=l170 lab=run}
-C {lab_pin.sym} 620 1930 0 0 {name=l171 lab=sr}
-C {lab_pin.sym} 620 1900 0 0 {name=l172 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MNKr l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1870 0 0 {name=l173 lab=sr}
-C {lab_pin.sym} 880 1900 0 0 {name=l174 lab=run}
-C {lab_pin.sym} 920 1930 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 920 1900 0 0 {name=l176 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1220 0 0 {name=MPRB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch B reset} -60 1270 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1190 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} -20 1220 0 0 {name=l90 lab=en}
+C {lab_pin.sym} 20 1250 0 0 {name=l91 lab=sb}
+C {lab_pin.sym} 20 1220 0 0 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1220 0 0 {name=MNSB0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {B set by a4 (refclk low) ...} 240 1270 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 1190 0 0 {name=l93 lab=sb}
+C {lab_pin.sym} 280 1220 0 0 {name=l94 lab=a4}
+C {lab_pin.sym} 320 1250 0 0 {name=l95 lab=tb}
+C {lab_pin.sym} 320 1220 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1220 0 0 {name=MNSB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {... and qa} 540 1270 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 1190 0 0 {name=l97 lab=tb}
+C {lab_pin.sym} 580 1220 0 0 {name=l98 lab=qa}
+C {lab_pin.sym} 620 1250 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 620 1220 0 0 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1220 0 0 {name=MPOB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {qb inverter} 840 1270 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 1190 0 0 {name=l101 lab=VDD}
+C {lab_pin.sym} 880 1220 0 0 {name=l102 lab=sb}
+C {lab_pin.sym} 920 1250 0 0 {name=l103 lab=qb}
+C {lab_pin.sym} 920 1220 0 0 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1220 0 0 {name=MNOB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {qb inverter NMOS} 1140 1270 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 1190 0 0 {name=l105 lab=qb}
+C {lab_pin.sym} 1180 1220 0 0 {name=l106 lab=sb}
+C {lab_pin.sym} 1220 1250 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 1220 1220 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1220 0 0 {name=MPKB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper high} 1440 1270 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 1190 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 1480 1220 0 0 {name=l110 lab=qb}
+C {lab_pin.sym} 1520 1250 0 0 {name=l111 lab=sb}
+C {lab_pin.sym} 1520 1220 0 0 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1220 0 0 {name=MNKB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak keeper low} 1740 1270 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 1190 0 0 {name=l113 lab=sb}
+C {lab_pin.sym} 1780 1220 0 0 {name=l114 lab=qb}
+C {lab_pin.sym} 1820 1250 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 1820 1220 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MPRR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch R reset} -60 1610 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1530 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} -20 1560 0 0 {name=l118 lab=en}
+C {lab_pin.sym} 20 1590 0 0 {name=l119 lab=sr}
+C {lab_pin.sym} 20 1560 0 0 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1560 0 0 {name=MNSR0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {R set by a3 (pulse 2) ...} 240 1610 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 1530 0 0 {name=l121 lab=sr}
+C {lab_pin.sym} 280 1560 0 0 {name=l122 lab=a3}
+C {lab_pin.sym} 320 1590 0 0 {name=l123 lab=tr}
+C {lab_pin.sym} 320 1560 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1560 0 0 {name=MNSR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {... and qb} 540 1610 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 1530 0 0 {name=l125 lab=tr}
+C {lab_pin.sym} 580 1560 0 0 {name=l126 lab=qb}
+C {lab_pin.sym} 620 1590 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 620 1560 0 0 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1560 0 0 {name=MPOR l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {run driver 2u/1u: run loads only ring_bank's run inverter and two latch gates (about 10 fF)} 840 1610 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 1530 0 0 {name=l129 lab=VDD}
+C {lab_pin.sym} 880 1560 0 0 {name=l130 lab=sr}
+C {lab_pin.sym} 920 1590 0 0 {name=l131 lab=run}
+C {lab_pin.sym} 920 1560 0 0 {name=l132 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=MNOR l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {run driver NMOS} 1140 1610 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 1530 0 0 {name=l133 lab=run}
+C {lab_pin.sym} 1180 1560 0 0 {name=l134 lab=sr}
+C {lab_pin.sym} 1220 1590 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 1220 1560 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1560 0 0 {name=MPKR l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper high} 1440 1610 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 1530 0 0 {name=l137 lab=VDD}
+C {lab_pin.sym} 1480 1560 0 0 {name=l138 lab=run}
+C {lab_pin.sym} 1520 1590 0 0 {name=l139 lab=sr}
+C {lab_pin.sym} 1520 1560 0 0 {name=l140 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1560 0 0 {name=MNKR l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak keeper low} 1740 1610 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 1530 0 0 {name=l141 lab=sr}
+C {lab_pin.sym} 1780 1560 0 0 {name=l142 lab=run}
+C {lab_pin.sym} 1820 1590 0 0 {name=l143 lab=VSS}
+C {lab_pin.sym} 1820 1560 0 0 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MPRC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch C reset} -60 1950 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1870 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} -20 1900 0 0 {name=l146 lab=en}
+C {lab_pin.sym} 20 1930 0 0 {name=l147 lab=sc}
+C {lab_pin.sym} 20 1900 0 0 {name=l148 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1900 0 0 {name=MNSC0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {C set by a4 (refclk low) ...} 240 1950 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 1870 0 0 {name=l149 lab=sc}
+C {lab_pin.sym} 280 1900 0 0 {name=l150 lab=a4}
+C {lab_pin.sym} 320 1930 0 0 {name=l151 lab=tc}
+C {lab_pin.sym} 320 1900 0 0 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=MNSC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {... and run} 540 1950 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 1870 0 0 {name=l153 lab=tc}
+C {lab_pin.sym} 580 1900 0 0 {name=l154 lab=run}
+C {lab_pin.sym} 620 1930 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 620 1900 0 0 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MPOC l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {qc inverter} 840 1950 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 1870 0 0 {name=l157 lab=VDD}
+C {lab_pin.sym} 880 1900 0 0 {name=l158 lab=sc}
+C {lab_pin.sym} 920 1930 0 0 {name=l159 lab=qc}
+C {lab_pin.sym} 920 1900 0 0 {name=l160 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MNOC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {qc inverter NMOS} 1140 1950 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 1870 0 0 {name=l161 lab=qc}
+C {lab_pin.sym} 1180 1900 0 0 {name=l162 lab=sc}
+C {lab_pin.sym} 1220 1930 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 1220 1900 0 0 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1900 0 0 {name=MPKC l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper high} 1440 1950 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 1870 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} 1480 1900 0 0 {name=l166 lab=qc}
+C {lab_pin.sym} 1520 1930 0 0 {name=l167 lab=sc}
+C {lab_pin.sym} 1520 1900 0 0 {name=l168 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1900 0 0 {name=MNKC l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak keeper low} 1740 1950 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 1870 0 0 {name=l169 lab=sc}
+C {lab_pin.sym} 1780 1900 0 0 {name=l170 lab=qc}
+C {lab_pin.sym} 1820 1930 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} 1820 1900 0 0 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=MPRH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch H reset} -60 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 2210 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} -20 2240 0 0 {name=l174 lab=en}
+C {lab_pin.sym} 20 2270 0 0 {name=l175 lab=sh}
+C {lab_pin.sym} 20 2240 0 0 {name=l176 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2240 0 0 {name=MNSH0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {H set by a3 (pulse 3) ...} 240 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 2210 0 0 {name=l177 lab=sh}
+C {lab_pin.sym} 280 2240 0 0 {name=l178 lab=a3}
+C {lab_pin.sym} 320 2270 0 0 {name=l179 lab=th}
+C {lab_pin.sym} 320 2240 0 0 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2240 0 0 {name=MNSH1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {... and qc} 540 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 2210 0 0 {name=l181 lab=th}
+C {lab_pin.sym} 580 2240 0 0 {name=l182 lab=qc}
+C {lab_pin.sym} 620 2270 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 620 2240 0 0 {name=l184 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2240 0 0 {name=MPOH l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {qh inverter} 840 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2210 0 0 {name=l185 lab=VDD}
+C {lab_pin.sym} 880 2240 0 0 {name=l186 lab=sh}
+C {lab_pin.sym} 920 2270 0 0 {name=l187 lab=qh}
+C {lab_pin.sym} 920 2240 0 0 {name=l188 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2240 0 0 {name=MNOH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {qh inverter NMOS} 1140 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 2210 0 0 {name=l189 lab=qh}
+C {lab_pin.sym} 1180 2240 0 0 {name=l190 lab=sh}
+C {lab_pin.sym} 1220 2270 0 0 {name=l191 lab=VSS}
+C {lab_pin.sym} 1220 2240 0 0 {name=l192 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2240 0 0 {name=MPKH l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper high} 1440 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 2210 0 0 {name=l193 lab=VDD}
+C {lab_pin.sym} 1480 2240 0 0 {name=l194 lab=qh}
+C {lab_pin.sym} 1520 2270 0 0 {name=l195 lab=sh}
+C {lab_pin.sym} 1520 2240 0 0 {name=l196 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2240 0 0 {name=MNKH l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak keeper low} 1740 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 2210 0 0 {name=l197 lab=sh}
+C {lab_pin.sym} 1780 2240 0 0 {name=l198 lab=qh}
+C {lab_pin.sym} 1820 2270 0 0 {name=l199 lab=VSS}
+C {lab_pin.sym} 1820 2240 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2580 0 0 {name=MPHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holdb = NAND(run, sh): low from run until H sets (one reference period)} -60 2630 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 2550 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} -20 2580 0 0 {name=l202 lab=run}
+C {lab_pin.sym} 20 2610 0 0 {name=l203 lab=holdb}
+C {lab_pin.sym} 20 2580 0 0 {name=l204 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2580 0 0 {name=MPHB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND pull-up on sh} 240 2630 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 2550 0 0 {name=l205 lab=VDD}
+C {lab_pin.sym} 280 2580 0 0 {name=l206 lab=sh}
+C {lab_pin.sym} 320 2610 0 0 {name=l207 lab=holdb}
+C {lab_pin.sym} 320 2580 0 0 {name=l208 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2580 0 0 {name=MNHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, run side} 540 2630 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 2550 0 0 {name=l209 lab=holdb}
+C {lab_pin.sym} 580 2580 0 0 {name=l210 lab=run}
+C {lab_pin.sym} 620 2610 0 0 {name=l211 lab=n2}
+C {lab_pin.sym} 620 2580 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2580 0 0 {name=MNHB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, sh side} 840 2630 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2550 0 0 {name=l213 lab=n2}
+C {lab_pin.sym} 880 2580 0 0 {name=l214 lab=sh}
+C {lab_pin.sym} 920 2610 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 920 2580 0 0 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2580 0 0 {name=MPHI l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hold = not holdb (VDD level; drives two vring gates and the AOI)} 1140 2630 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 2550 0 0 {name=l217 lab=VDD}
+C {lab_pin.sym} 1180 2580 0 0 {name=l218 lab=holdb}
+C {lab_pin.sym} 1220 2610 0 0 {name=l219 lab=hold}
+C {lab_pin.sym} 1220 2580 0 0 {name=l220 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2580 0 0 {name=MNHI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold inverter NMOS} 1440 2630 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 2550 0 0 {name=l221 lab=hold}
+C {lab_pin.sym} 1480 2580 0 0 {name=l222 lab=holdb}
+C {lab_pin.sym} 1520 2610 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 1520 2580 0 0 {name=l224 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2920 0 0 {name=MPG1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {g1 = gated refclk at vring level (VDD-level input: the PMOS is hard off when gckb is high)} -60 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 2890 0 0 {name=l225 lab=vring}
+C {lab_pin.sym} -20 2920 0 0 {name=l226 lab=gckb}
+C {lab_pin.sym} 20 2950 0 0 {name=l227 lab=g1}
+C {lab_pin.sym} 20 2920 0 0 {name=l228 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2920 0 0 {name=MNG1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {g1 NMOS} 240 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 2890 0 0 {name=l229 lab=g1}
+C {lab_pin.sym} 280 2920 0 0 {name=l230 lab=gckb}
+C {lab_pin.sym} 320 2950 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 320 2920 0 0 {name=l232 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2920 0 0 {name=MPD1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica delay on vring: three inverters of the ring stage's 1.3 P/N ratio, each loaded by the next and a ring-like gate load (MCD*): the pulse g1 and d3 lasts three such delays, about two ring stage delays} 540 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 2890 0 0 {name=l233 lab=vring}
+C {lab_pin.sym} 580 2920 0 0 {name=l234 lab=g1}
+C {lab_pin.sym} 620 2950 0 0 {name=l235 lab=d1}
+C {lab_pin.sym} 620 2920 0 0 {name=l236 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2920 0 0 {name=MND1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {d1 NMOS} 840 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2890 0 0 {name=l237 lab=d1}
+C {lab_pin.sym} 880 2920 0 0 {name=l238 lab=g1}
+C {lab_pin.sym} 920 2950 0 0 {name=l239 lab=VSS}
+C {lab_pin.sym} 920 2920 0 0 {name=l240 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2920 0 0 {name=MPD2 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {d2 PMOS} 1140 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 2890 0 0 {name=l241 lab=vring}
+C {lab_pin.sym} 1180 2920 0 0 {name=l242 lab=d1}
+C {lab_pin.sym} 1220 2950 0 0 {name=l243 lab=d2}
+C {lab_pin.sym} 1220 2920 0 0 {name=l244 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2920 0 0 {name=MND2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {d2 NMOS} 1440 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 2890 0 0 {name=l245 lab=d2}
+C {lab_pin.sym} 1480 2920 0 0 {name=l246 lab=d1}
+C {lab_pin.sym} 1520 2950 0 0 {name=l247 lab=VSS}
+C {lab_pin.sym} 1520 2920 0 0 {name=l248 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2920 0 0 {name=MPD3 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {d3 PMOS} 1740 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 2890 0 0 {name=l249 lab=vring}
+C {lab_pin.sym} 1780 2920 0 0 {name=l250 lab=d2}
+C {lab_pin.sym} 1820 2950 0 0 {name=l251 lab=d3}
+C {lab_pin.sym} 1820 2920 0 0 {name=l252 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2920 0 0 {name=MND3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {d3 NMOS} 2040 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 2890 0 0 {name=l253 lab=d3}
+C {lab_pin.sym} 2080 2920 0 0 {name=l254 lab=d2}
+C {lab_pin.sym} 2120 2950 0 0 {name=l255 lab=VSS}
+C {lab_pin.sym} 2120 2920 0 0 {name=l256 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2920 0 0 {name=MCD1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ring-like gate load on d1 (the ring node's fan-out is about 3x its own NMOS input)} 2340 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2420 2890 0 0 {name=l257 lab=VSS}
+C {lab_pin.sym} 2380 2920 0 0 {name=l258 lab=d1}
+C {lab_pin.sym} 2420 2950 0 0 {name=l259 lab=VSS}
+C {lab_pin.sym} 2420 2920 0 0 {name=l260 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2920 0 0 {name=MCD2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate load on d2} 2640 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2720 2890 0 0 {name=l261 lab=VSS}
+C {lab_pin.sym} 2680 2920 0 0 {name=l262 lab=d2}
+C {lab_pin.sym} 2720 2950 0 0 {name=l263 lab=VSS}
+C {lab_pin.sym} 2720 2920 0 0 {name=l264 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3260 0 0 {name=MNP1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {AOI on vring, inj_n = not(g1.d3.inj_en + hold): three-high stack 2u each so inj_n falls within a replica delay} -60 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3230 0 0 {name=l265 lab=inj_n}
+C {lab_pin.sym} -20 3260 0 0 {name=l266 lab=g1}
+C {lab_pin.sym} 20 3290 0 0 {name=l267 lab=m1}
+C {lab_pin.sym} 20 3260 0 0 {name=l268 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=MNP2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack, d3} 240 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 3230 0 0 {name=l269 lab=m1}
+C {lab_pin.sym} 280 3260 0 0 {name=l270 lab=d3}
+C {lab_pin.sym} 320 3290 0 0 {name=l271 lab=m2}
+C {lab_pin.sym} 320 3260 0 0 {name=l272 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3260 0 0 {name=MNP3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack, inj_en (VDD level)} 540 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 3230 0 0 {name=l273 lab=m2}
+C {lab_pin.sym} 580 3260 0 0 {name=l274 lab=inj_en}
+C {lab_pin.sym} 620 3290 0 0 {name=l275 lab=VSS}
+C {lab_pin.sym} 620 3260 0 0 {name=l276 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3260 0 0 {name=MNPH l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold pulls inj_n low (switch on) for the whole start hold} 840 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 3230 0 0 {name=l277 lab=inj_n}
+C {lab_pin.sym} 880 3260 0 0 {name=l278 lab=hold}
+C {lab_pin.sym} 920 3290 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 920 3260 0 0 {name=l280 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3260 0 0 {name=MPPH l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {AOI pull-up: hold PMOS in series with the three parallel PMOS} 1140 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 3230 0 0 {name=l281 lab=vring}
+C {lab_pin.sym} 1180 3260 0 0 {name=l282 lab=hold}
+C {lab_pin.sym} 1220 3290 0 0 {name=l283 lab=m3}
+C {lab_pin.sym} 1220 3260 0 0 {name=l284 lab=vring}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3260 0 0 {name=MPP1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-up on g1} 1440 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 3230 0 0 {name=l285 lab=m3}
+C {lab_pin.sym} 1480 3260 0 0 {name=l286 lab=g1}
+C {lab_pin.sym} 1520 3290 0 0 {name=l287 lab=inj_n}
+C {lab_pin.sym} 1520 3260 0 0 {name=l288 lab=vring}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3260 0 0 {name=MPP2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-up on d3} 1740 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 3230 0 0 {name=l289 lab=m3}
+C {lab_pin.sym} 1780 3260 0 0 {name=l290 lab=d3}
+C {lab_pin.sym} 1820 3290 0 0 {name=l291 lab=inj_n}
+C {lab_pin.sym} 1820 3260 0 0 {name=l292 lab=vring}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3260 0 0 {name=MPP3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-up on inj_en} 2040 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 3230 0 0 {name=l293 lab=m3}
+C {lab_pin.sym} 2080 3260 0 0 {name=l294 lab=inj_en}
+C {lab_pin.sym} 2120 3290 0 0 {name=l295 lab=inj_n}
+C {lab_pin.sym} 2120 3260 0 0 {name=l296 lab=vring}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPIP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inj_p = not inj_n on vring: drives the 3u switch NMOS gate} -60 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3570 0 0 {name=l297 lab=vring}
+C {lab_pin.sym} -20 3600 0 0 {name=l298 lab=inj_n}
+C {lab_pin.sym} 20 3630 0 0 {name=l299 lab=inj_p}
+C {lab_pin.sym} 20 3600 0 0 {name=l300 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MNIP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inj_p NMOS} 240 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 3570 0 0 {name=l301 lab=inj_p}
+C {lab_pin.sym} 280 3600 0 0 {name=l302 lab=inj_n}
+C {lab_pin.sym} 320 3630 0 0 {name=l303 lab=VSS}
+C {lab_pin.sym} 320 3600 0 0 {name=l304 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3600 0 0 {name=MPPN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {park_n = not hold on vring: drives three 4u dummy PMOS gates} 540 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 3570 0 0 {name=l305 lab=vring}
+C {lab_pin.sym} 580 3600 0 0 {name=l306 lab=hold}
+C {lab_pin.sym} 620 3630 0 0 {name=l307 lab=park_n}
+C {lab_pin.sym} 620 3600 0 0 {name=l308 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNPN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {park_n NMOS} 840 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 3570 0 0 {name=l309 lab=park_n}
+C {lab_pin.sym} 880 3600 0 0 {name=l310 lab=hold}
+C {lab_pin.sym} 920 3630 0 0 {name=l311 lab=VSS}
+C {lab_pin.sym} 920 3600 0 0 {name=l312 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3600 0 0 {name=MPPP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {park_p = hold at vring level: drives three 3u dummy NMOS gates} 1140 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 3570 0 0 {name=l313 lab=vring}
+C {lab_pin.sym} 1180 3600 0 0 {name=l314 lab=park_n}
+C {lab_pin.sym} 1220 3630 0 0 {name=l315 lab=park_p}
+C {lab_pin.sym} 1220 3600 0 0 {name=l316 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3600 0 0 {name=MNPP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {park_p NMOS} 1440 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 3570 0 0 {name=l317 lab=park_p}
+C {lab_pin.sym} 1480 3600 0 0 {name=l318 lab=park_n}
+C {lab_pin.sym} 1520 3630 0 0 {name=l319 lab=VSS}
+C {lab_pin.sym} 1520 3600 0 0 {name=l320 lab=VSS}
