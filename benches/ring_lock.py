@@ -52,15 +52,21 @@ def locked_deck(vdd, code, t_ref, inj_en, stop):
             + rr.bits("f", 5, [(0, fx.FINE_MID)], vdd) + fx.tran(rr.STEP_PS, stop)), en_at
 
 
-def phases(data, names, ref_edges, first, last):
-    """carrier_phase of each node in reference periods first..last-1 (rows: periods)."""
+def phases(data, names, ref_edges, first, last, strict=True):
+    """carrier_phase of each node in reference periods first..last-1 (rows: periods). With strict
+    False a period whose pulses cannot be counted (the ring not yet running) gives NaN."""
     rows = []
     for i in range(first, last):
         row = []
         for name in names:
             t, v = data[name]
             late = v[t > t[-1] - 5e-9]
-            row.append(m.carrier_phase(t, v, 0.5 * (late.max() + late.min()), ref_edges, i))
+            try:
+                row.append(m.carrier_phase(t, v, 0.5 * (late.max() + late.min()), ref_edges, i))
+            except m.MeasureError:
+                if strict:
+                    raise
+                row.append(np.nan)
         rows.append(row)
     return np.array(rows)
 
@@ -70,18 +76,18 @@ def locked_run(session, name, code, t_ref):
     body, en_at = locked_deck(session.vdd, code, t_ref, 1, stop)
     data = session.run(name, body, rr.PHR + ["v(refclk)"], stop * 1e9)
     ref = m.crossings(*data["v(refclk)"], session.vdd / 2, "rise")
-    n = len(ref) - 1                                    # whole periods in the record
-    last = phases(data, rr.PHR, ref, n - 8, n)          # last 8 periods, all eight nodes
+    n = len(ref) - 2                  # periods whose pulses (and one cycle beyond) are in the record
+    last = phases(data, rr.PHR, ref, n - 8, n)          # last 8 such periods, all eight nodes
     drift = np.abs(m.wrap180(np.diff(last[:, 0])))
     spacing = m.wrap180(np.diff(np.concatenate([last[-1], [last[-1][0] + 360.0]])))
     in_mode = bool(np.all((spacing >= 35.0) & (spacing <= 55.0)))
     locked = bool(np.all(drift < 1.0)) and in_mode
     # wake: ph_r[0] in every period from the ring's release on, against its final phase
     start = int(np.searchsorted(ref, en_at)) + 3
-    track = phases(data, rr.PHR[:1], ref, start, n)[:, 0]
+    track = phases(data, rr.PHR[:1], ref, start, n, strict=False)[:, 0]
     final = m.circular_mean(track[-4:])
     error = np.abs(m.wrap180(track - final))
-    late = np.nonzero(error > 5.0)[0]
+    late = np.nonzero(~(error <= 5.0))[0]
     wake = (ref[start + late[-1] + 1] - en_at) if late.size else (ref[start] - en_at)
     np.savetxt(session.folder / f"wake_{name}.csv",
                np.column_stack([(ref[start:n] - en_at) * 1e9, m.wrap180(track - final)]),

@@ -36,7 +36,7 @@ STEP_PS = 5
 CARRIER = 8 * fx.F_REF
 EN_AT = fx.ref_edge(1) + fx.CLK_Q
 SETTLE = 3e-9            # after a code change (and after the ring's release)
-SWEEP_T0 = 12e-9         # first code change of a sweep: the hold has ended by then at every corner
+SWEEP_T0 = 14e-9         # first code change of a sweep: the hold has ended and the bias settled by then
 PHR = [f"v(phr{k})" for k in range(8)]
 PROBES = ["v(run)", "v(park_p)", "v(vring)"]
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {injgen: injection pulse generator and start sequencer. VDD domain: refclk passes the gating latch MPX (transparent only while refclk is low, D = en), so the first gate NAND(refclk, x) never starts or cuts a pulse mid-way (no runt); with en = 0, x = 0 and refclk toggles only that gate. a1 = gated refclk, a2..a4 its delayed copies. Five set-latches, all reset by en = 0, step once per reference edge: A (end of gated pulse 1), B (A and refclk low), R (B and pulse 2: run rises, at least one reference period after en; ring_bank releases vring), C (R and refclk low), H (C and pulse 3: the start hold ends). hold = R and not H, one reference period long, independent of inj_en, so the ring is released also during calibration. vring domain (every driver below is supplied from vring, so inj_p, inj_n, park_p, park_n swing 0..vring): g1 = gated refclk, d1..d3 a replica delay chain on vring whose delay tracks the ring's stage delay; pulse = g1 and d3 (about two ring stage delays wide, a fixed share of T at every corner); inj_n = not(pulse and inj_en, or hold), inj_p its complement; park_p = hold, park_n its complement. The hold ends with the end of pulse 3, so the ring leaves the hold in phase with the injection.} -500 -900 0 0 0 0.25 0.25 {}
+T {injgen: injection pulse generator and start sequencer. VDD domain: refclk passes the gating latch MPX (transparent only while refclk is low, D = en), so the first gate NAND(refclk, x) never starts or cuts a pulse mid-way (no runt); with en = 0, x = 0 and refclk toggles only that gate. a1 = gated refclk, a2..a4 its delayed copies. Five set-latches, all reset by en = 0, step once per reference edge: A (end of gated pulse 1), B (A and refclk low), R (B and pulse 2: run rises, at least one reference period after en; ring_bank releases vring), C (R and refclk low), D (C and pulse 3), H (D and refclk low: the start hold ends, stage 0 and the park switches together, half a reference period after pulse 3, so the ring starts about four carrier cycles before the next pulse, near its phase). hold = R and not H, one and a half reference periods long, independent of inj_en, so the ring is released also during calibration. vring domain (every driver below is supplied from vring, so inj_p, inj_n, park_p, park_n swing 0..vring): g1 = gated refclk, d1..d3 a replica delay chain on vring whose delay tracks the ring stage delay; pb = NAND(g1, d3), low for about two ring stage delays (a fixed share of T at every corner); inj_p = NAND(pb, holdb) (pulse or start hold), inj_n its complement; park_p = hold, park_n its complement; g1 carries the injection train only with inj_en.} -500 -900 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 -340 0 0 {name=p3 lab=vring}
@@ -274,46 +274,46 @@ C {lab_pin.sym} 1820 1870 0 0 {name=l169 lab=sc}
 C {lab_pin.sym} 1780 1900 0 0 {name=l170 lab=qc}
 C {lab_pin.sym} 1820 1930 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 1820 1900 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=MPRH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch H reset} -60 2290 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=MPRD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch D reset} -60 2290 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2210 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} -20 2240 0 0 {name=l174 lab=en}
-C {lab_pin.sym} 20 2270 0 0 {name=l175 lab=sh}
+C {lab_pin.sym} 20 2270 0 0 {name=l175 lab=sd}
 C {lab_pin.sym} 20 2240 0 0 {name=l176 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2240 0 0 {name=MNSH0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {H set by a3 (pulse 3) ...} 240 2290 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 2210 0 0 {name=l177 lab=sh}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2240 0 0 {name=MNSD0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {D set by a3 (pulse 3) ...} 240 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 2210 0 0 {name=l177 lab=sd}
 C {lab_pin.sym} 280 2240 0 0 {name=l178 lab=a3}
-C {lab_pin.sym} 320 2270 0 0 {name=l179 lab=th}
+C {lab_pin.sym} 320 2270 0 0 {name=l179 lab=td}
 C {lab_pin.sym} 320 2240 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2240 0 0 {name=MNSH1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2240 0 0 {name=MNSD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {... and qc} 540 2290 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 2210 0 0 {name=l181 lab=th}
+C {lab_pin.sym} 620 2210 0 0 {name=l181 lab=td}
 C {lab_pin.sym} 580 2240 0 0 {name=l182 lab=qc}
 C {lab_pin.sym} 620 2270 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 620 2240 0 0 {name=l184 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2240 0 0 {name=MPOH l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {qh inverter} 840 2290 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2240 0 0 {name=MPOD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {qd inverter} 840 2290 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 2210 0 0 {name=l185 lab=VDD}
-C {lab_pin.sym} 880 2240 0 0 {name=l186 lab=sh}
-C {lab_pin.sym} 920 2270 0 0 {name=l187 lab=qh}
+C {lab_pin.sym} 880 2240 0 0 {name=l186 lab=sd}
+C {lab_pin.sym} 920 2270 0 0 {name=l187 lab=qd}
 C {lab_pin.sym} 920 2240 0 0 {name=l188 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2240 0 0 {name=MNOH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {qh inverter NMOS} 1140 2290 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 2210 0 0 {name=l189 lab=qh}
-C {lab_pin.sym} 1180 2240 0 0 {name=l190 lab=sh}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2240 0 0 {name=MNOD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {qd inverter NMOS} 1140 2290 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 2210 0 0 {name=l189 lab=qd}
+C {lab_pin.sym} 1180 2240 0 0 {name=l190 lab=sd}
 C {lab_pin.sym} 1220 2270 0 0 {name=l191 lab=VSS}
 C {lab_pin.sym} 1220 2240 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2240 0 0 {name=MPKH l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2240 0 0 {name=MPKD l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak keeper high} 1440 2290 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 2210 0 0 {name=l193 lab=VDD}
-C {lab_pin.sym} 1480 2240 0 0 {name=l194 lab=qh}
-C {lab_pin.sym} 1520 2270 0 0 {name=l195 lab=sh}
+C {lab_pin.sym} 1480 2240 0 0 {name=l194 lab=qd}
+C {lab_pin.sym} 1520 2270 0 0 {name=l195 lab=sd}
 C {lab_pin.sym} 1520 2240 0 0 {name=l196 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2240 0 0 {name=MNKH l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2240 0 0 {name=MNKD l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {weak keeper low} 1740 2290 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1820 2210 0 0 {name=l197 lab=sh}
-C {lab_pin.sym} 1780 2240 0 0 {name=l198 lab=qh}
+C {lab_pin.sym} 1820 2210 0 0 {name=l197 lab=sd}
+C {lab_pin.sym} 1780 2240 0 0 {name=l198 lab=qd}
 C {lab_pin.sym} 1820 2270 0 0 {name=l199 lab=VSS}
 C {lab_pin.sym} 1820 2240 0 0 {name=l200 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2580 0 0 {name=MPHA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -352,147 +352,201 @@ C {lab_pin.sym} 1520 2550 0 0 {name=l221 lab=hold}
 C {lab_pin.sym} 1480 2580 0 0 {name=l222 lab=holdb}
 C {lab_pin.sym} 1520 2610 0 0 {name=l223 lab=VSS}
 C {lab_pin.sym} 1520 2580 0 0 {name=l224 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2920 0 0 {name=MPG1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {g1 = gated refclk at vring level (VDD-level input: the PMOS is hard off when gckb is high)} -60 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 2890 0 0 {name=l225 lab=vring}
-C {lab_pin.sym} -20 2920 0 0 {name=l226 lab=gckb}
-C {lab_pin.sym} 20 2950 0 0 {name=l227 lab=g1}
-C {lab_pin.sym} 20 2920 0 0 {name=l228 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2920 0 0 {name=MNG1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {g1 NMOS} 240 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 2890 0 0 {name=l229 lab=g1}
-C {lab_pin.sym} 280 2920 0 0 {name=l230 lab=gckb}
-C {lab_pin.sym} 320 2950 0 0 {name=l231 lab=VSS}
-C {lab_pin.sym} 320 2920 0 0 {name=l232 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2920 0 0 {name=MPD1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica delay on vring: three inverters of the ring stage's 1.3 P/N ratio, each loaded by the next and a ring-like gate load (MCD*): the pulse g1 and d3 lasts three such delays, about two ring stage delays} 540 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 2890 0 0 {name=l233 lab=vring}
-C {lab_pin.sym} 580 2920 0 0 {name=l234 lab=g1}
-C {lab_pin.sym} 620 2950 0 0 {name=l235 lab=d1}
-C {lab_pin.sym} 620 2920 0 0 {name=l236 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2920 0 0 {name=MND1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {d1 NMOS} 840 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 2890 0 0 {name=l237 lab=d1}
-C {lab_pin.sym} 880 2920 0 0 {name=l238 lab=g1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2920 0 0 {name=MPGE1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {geb = NAND(a1, inj_en), VDD level: the injection train exists only with inj_en (the run latches use a1 directly)} -60 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 2890 0 0 {name=l225 lab=VDD}
+C {lab_pin.sym} -20 2920 0 0 {name=l226 lab=a1}
+C {lab_pin.sym} 20 2950 0 0 {name=l227 lab=geb}
+C {lab_pin.sym} 20 2920 0 0 {name=l228 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2920 0 0 {name=MPGE2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND pull-up on inj_en} 240 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 2890 0 0 {name=l229 lab=VDD}
+C {lab_pin.sym} 280 2920 0 0 {name=l230 lab=inj_en}
+C {lab_pin.sym} 320 2950 0 0 {name=l231 lab=geb}
+C {lab_pin.sym} 320 2920 0 0 {name=l232 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2920 0 0 {name=MNGE1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, a1 side} 540 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 2890 0 0 {name=l233 lab=geb}
+C {lab_pin.sym} 580 2920 0 0 {name=l234 lab=a1}
+C {lab_pin.sym} 620 2950 0 0 {name=l235 lab=n3}
+C {lab_pin.sym} 620 2920 0 0 {name=l236 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2920 0 0 {name=MNGE2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, inj_en side} 840 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2890 0 0 {name=l237 lab=n3}
+C {lab_pin.sym} 880 2920 0 0 {name=l238 lab=inj_en}
 C {lab_pin.sym} 920 2950 0 0 {name=l239 lab=VSS}
 C {lab_pin.sym} 920 2920 0 0 {name=l240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2920 0 0 {name=MPD2 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {d2 PMOS} 1140 2970 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2920 0 0 {name=MPG1 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {g1 = gated refclk at vring level (a VDD-level input turns the vring PMOS hard off); 2x the replica inverter: it drives d1 and the pulse NAND} 1140 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2890 0 0 {name=l241 lab=vring}
-C {lab_pin.sym} 1180 2920 0 0 {name=l242 lab=d1}
-C {lab_pin.sym} 1220 2950 0 0 {name=l243 lab=d2}
+C {lab_pin.sym} 1180 2920 0 0 {name=l242 lab=geb}
+C {lab_pin.sym} 1220 2950 0 0 {name=l243 lab=g1}
 C {lab_pin.sym} 1220 2920 0 0 {name=l244 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2920 0 0 {name=MND2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {d2 NMOS} 1440 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 2890 0 0 {name=l245 lab=d2}
-C {lab_pin.sym} 1480 2920 0 0 {name=l246 lab=d1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2920 0 0 {name=MNG1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {g1 NMOS} 1440 2970 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 2890 0 0 {name=l245 lab=g1}
+C {lab_pin.sym} 1480 2920 0 0 {name=l246 lab=geb}
 C {lab_pin.sym} 1520 2950 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 1520 2920 0 0 {name=l248 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2920 0 0 {name=MPD3 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {d3 PMOS} 1740 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1820 2890 0 0 {name=l249 lab=vring}
-C {lab_pin.sym} 1780 2920 0 0 {name=l250 lab=d2}
-C {lab_pin.sym} 1820 2950 0 0 {name=l251 lab=d3}
-C {lab_pin.sym} 1820 2920 0 0 {name=l252 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2920 0 0 {name=MND3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {d3 NMOS} 2040 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 2890 0 0 {name=l253 lab=d3}
-C {lab_pin.sym} 2080 2920 0 0 {name=l254 lab=d2}
-C {lab_pin.sym} 2120 2950 0 0 {name=l255 lab=VSS}
-C {lab_pin.sym} 2120 2920 0 0 {name=l256 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2920 0 0 {name=MCD1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ring-like gate load on d1 (the ring node's fan-out is about 3x its own NMOS input)} 2340 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2420 2890 0 0 {name=l257 lab=VSS}
-C {lab_pin.sym} 2380 2920 0 0 {name=l258 lab=d1}
-C {lab_pin.sym} 2420 2950 0 0 {name=l259 lab=VSS}
-C {lab_pin.sym} 2420 2920 0 0 {name=l260 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2920 0 0 {name=MCD2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gate load on d2} 2640 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2720 2890 0 0 {name=l261 lab=VSS}
-C {lab_pin.sym} 2680 2920 0 0 {name=l262 lab=d2}
-C {lab_pin.sym} 2720 2950 0 0 {name=l263 lab=VSS}
-C {lab_pin.sym} 2720 2920 0 0 {name=l264 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3260 0 0 {name=MNP1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {AOI on vring, inj_n = not(g1.d3.inj_en + hold): three-high stack 2u each so inj_n falls within a replica delay} -60 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 3230 0 0 {name=l265 lab=inj_n}
-C {lab_pin.sym} -20 3260 0 0 {name=l266 lab=g1}
-C {lab_pin.sym} 20 3290 0 0 {name=l267 lab=m1}
-C {lab_pin.sym} 20 3260 0 0 {name=l268 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=MNP2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack, d3} 240 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 3230 0 0 {name=l269 lab=m1}
-C {lab_pin.sym} 280 3260 0 0 {name=l270 lab=d3}
-C {lab_pin.sym} 320 3290 0 0 {name=l271 lab=m2}
-C {lab_pin.sym} 320 3260 0 0 {name=l272 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3260 0 0 {name=MNP3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack, inj_en (VDD level)} 540 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 3230 0 0 {name=l273 lab=m2}
-C {lab_pin.sym} 580 3260 0 0 {name=l274 lab=inj_en}
-C {lab_pin.sym} 620 3290 0 0 {name=l275 lab=VSS}
-C {lab_pin.sym} 620 3260 0 0 {name=l276 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3260 0 0 {name=MNPH l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {hold pulls inj_n low (switch on) for the whole start hold} 840 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 3230 0 0 {name=l277 lab=inj_n}
-C {lab_pin.sym} 880 3260 0 0 {name=l278 lab=hold}
-C {lab_pin.sym} 920 3290 0 0 {name=l279 lab=VSS}
-C {lab_pin.sym} 920 3260 0 0 {name=l280 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3260 0 0 {name=MPPH l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {AOI pull-up: hold PMOS in series with the three parallel PMOS} 1140 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 3230 0 0 {name=l281 lab=vring}
-C {lab_pin.sym} 1180 3260 0 0 {name=l282 lab=hold}
-C {lab_pin.sym} 1220 3290 0 0 {name=l283 lab=m3}
-C {lab_pin.sym} 1220 3260 0 0 {name=l284 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3260 0 0 {name=MPP1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pull-up on g1} 1440 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 3230 0 0 {name=l285 lab=m3}
-C {lab_pin.sym} 1480 3260 0 0 {name=l286 lab=g1}
-C {lab_pin.sym} 1520 3290 0 0 {name=l287 lab=inj_n}
-C {lab_pin.sym} 1520 3260 0 0 {name=l288 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3260 0 0 {name=MPP2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pull-up on d3} 1740 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1820 3230 0 0 {name=l289 lab=m3}
-C {lab_pin.sym} 1780 3260 0 0 {name=l290 lab=d3}
-C {lab_pin.sym} 1820 3290 0 0 {name=l291 lab=inj_n}
-C {lab_pin.sym} 1820 3260 0 0 {name=l292 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3260 0 0 {name=MPP3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pull-up on inj_en} 2040 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2120 3230 0 0 {name=l293 lab=m3}
-C {lab_pin.sym} 2080 3260 0 0 {name=l294 lab=inj_en}
-C {lab_pin.sym} 2120 3290 0 0 {name=l295 lab=inj_n}
-C {lab_pin.sym} 2120 3260 0 0 {name=l296 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPIP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inj_p = not inj_n on vring: drives the 3u switch NMOS gate} -60 3650 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 3570 0 0 {name=l297 lab=vring}
-C {lab_pin.sym} -20 3600 0 0 {name=l298 lab=inj_n}
-C {lab_pin.sym} 20 3630 0 0 {name=l299 lab=inj_p}
-C {lab_pin.sym} 20 3600 0 0 {name=l300 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MNIP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {inj_p NMOS} 240 3650 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 3570 0 0 {name=l301 lab=inj_p}
-C {lab_pin.sym} 280 3600 0 0 {name=l302 lab=inj_n}
-C {lab_pin.sym} 320 3630 0 0 {name=l303 lab=VSS}
-C {lab_pin.sym} 320 3600 0 0 {name=l304 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3600 0 0 {name=MPPN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {park_n = not hold on vring: drives three 4u dummy PMOS gates} 540 3650 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 3570 0 0 {name=l305 lab=vring}
-C {lab_pin.sym} 580 3600 0 0 {name=l306 lab=hold}
-C {lab_pin.sym} 620 3630 0 0 {name=l307 lab=park_n}
-C {lab_pin.sym} 620 3600 0 0 {name=l308 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNPN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {park_n NMOS} 840 3650 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 3570 0 0 {name=l309 lab=park_n}
-C {lab_pin.sym} 880 3600 0 0 {name=l310 lab=hold}
-C {lab_pin.sym} 920 3630 0 0 {name=l311 lab=VSS}
-C {lab_pin.sym} 920 3600 0 0 {name=l312 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3600 0 0 {name=MPPP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {park_p = hold at vring level: drives three 3u dummy NMOS gates} 1140 3650 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 3570 0 0 {name=l313 lab=vring}
-C {lab_pin.sym} 1180 3600 0 0 {name=l314 lab=park_n}
-C {lab_pin.sym} 1220 3630 0 0 {name=l315 lab=park_p}
-C {lab_pin.sym} 1220 3600 0 0 {name=l316 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3600 0 0 {name=MNPP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {park_p NMOS} 1440 3650 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 3570 0 0 {name=l317 lab=park_p}
-C {lab_pin.sym} 1480 3600 0 0 {name=l318 lab=park_n}
-C {lab_pin.sym} 1520 3630 0 0 {name=l319 lab=VSS}
-C {lab_pin.sym} 1520 3600 0 0 {name=l320 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MPD1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica delay on vring: d1..d3, inverters of the ring stage's P/N ratio at fan-out one, whose delay follows vring like the ring's own; the pulse (g1 and d3) lasts their three delays, about two ring stage delays (T/4)} -60 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3230 0 0 {name=l249 lab=vring}
+C {lab_pin.sym} -20 3260 0 0 {name=l250 lab=g1}
+C {lab_pin.sym} 20 3290 0 0 {name=l251 lab=d1}
+C {lab_pin.sym} 20 3260 0 0 {name=l252 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=MND1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {d1 NMOS} 240 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 3230 0 0 {name=l253 lab=d1}
+C {lab_pin.sym} 280 3260 0 0 {name=l254 lab=g1}
+C {lab_pin.sym} 320 3290 0 0 {name=l255 lab=VSS}
+C {lab_pin.sym} 320 3260 0 0 {name=l256 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3260 0 0 {name=MPD2 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {d2 PMOS} 540 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 3230 0 0 {name=l257 lab=vring}
+C {lab_pin.sym} 580 3260 0 0 {name=l258 lab=d1}
+C {lab_pin.sym} 620 3290 0 0 {name=l259 lab=d2}
+C {lab_pin.sym} 620 3260 0 0 {name=l260 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3260 0 0 {name=MND2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {d2 NMOS} 840 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 3230 0 0 {name=l261 lab=d2}
+C {lab_pin.sym} 880 3260 0 0 {name=l262 lab=d1}
+C {lab_pin.sym} 920 3290 0 0 {name=l263 lab=VSS}
+C {lab_pin.sym} 920 3260 0 0 {name=l264 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3260 0 0 {name=MPD3 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {d3 PMOS} 1140 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 3230 0 0 {name=l265 lab=vring}
+C {lab_pin.sym} 1180 3260 0 0 {name=l266 lab=d2}
+C {lab_pin.sym} 1220 3290 0 0 {name=l267 lab=d3}
+C {lab_pin.sym} 1220 3260 0 0 {name=l268 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3260 0 0 {name=MND3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {d3 NMOS} 1440 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 3230 0 0 {name=l269 lab=d3}
+C {lab_pin.sym} 1480 3260 0 0 {name=l270 lab=d2}
+C {lab_pin.sym} 1520 3290 0 0 {name=l271 lab=VSS}
+C {lab_pin.sym} 1520 3260 0 0 {name=l272 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3260 0 0 {name=MPPA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pb = NAND(g1, d3) on vring: low for the pulse} 1740 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 3230 0 0 {name=l273 lab=vring}
+C {lab_pin.sym} 1780 3260 0 0 {name=l274 lab=g1}
+C {lab_pin.sym} 1820 3290 0 0 {name=l275 lab=pb}
+C {lab_pin.sym} 1820 3260 0 0 {name=l276 lab=vring}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3260 0 0 {name=MPPB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND pull-up on d3} 2040 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 3230 0 0 {name=l277 lab=vring}
+C {lab_pin.sym} 2080 3260 0 0 {name=l278 lab=d3}
+C {lab_pin.sym} 2120 3290 0 0 {name=l279 lab=pb}
+C {lab_pin.sym} 2120 3260 0 0 {name=l280 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3260 0 0 {name=MNPA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack 2u, g1 side} 2340 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2420 3230 0 0 {name=l281 lab=pb}
+C {lab_pin.sym} 2380 3260 0 0 {name=l282 lab=g1}
+C {lab_pin.sym} 2420 3290 0 0 {name=l283 lab=n4}
+C {lab_pin.sym} 2420 3260 0 0 {name=l284 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3260 0 0 {name=MNPB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, d3 side} 2640 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2720 3230 0 0 {name=l285 lab=n4}
+C {lab_pin.sym} 2680 3260 0 0 {name=l286 lab=d3}
+C {lab_pin.sym} 2720 3290 0 0 {name=l287 lab=VSS}
+C {lab_pin.sym} 2720 3260 0 0 {name=l288 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPIA l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inj_p = NAND(pb, holdb) on vring: high for the pulse or the start hold; drives the 3u switch NMOS and the inj_n inverter} -60 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3570 0 0 {name=l289 lab=vring}
+C {lab_pin.sym} -20 3600 0 0 {name=l290 lab=pb}
+C {lab_pin.sym} 20 3630 0 0 {name=l291 lab=inj_p}
+C {lab_pin.sym} 20 3600 0 0 {name=l292 lab=vring}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=MPIB l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND pull-up on holdb (VDD level)} 240 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 3570 0 0 {name=l293 lab=vring}
+C {lab_pin.sym} 280 3600 0 0 {name=l294 lab=holdb}
+C {lab_pin.sym} 320 3630 0 0 {name=l295 lab=inj_p}
+C {lab_pin.sym} 320 3600 0 0 {name=l296 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MNIA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, pb side} 540 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 3570 0 0 {name=l297 lab=inj_p}
+C {lab_pin.sym} 580 3600 0 0 {name=l298 lab=pb}
+C {lab_pin.sym} 620 3630 0 0 {name=l299 lab=n5}
+C {lab_pin.sym} 620 3600 0 0 {name=l300 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNIB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, holdb side} 840 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 3570 0 0 {name=l301 lab=n5}
+C {lab_pin.sym} 880 3600 0 0 {name=l302 lab=holdb}
+C {lab_pin.sym} 920 3630 0 0 {name=l303 lab=VSS}
+C {lab_pin.sym} 920 3600 0 0 {name=l304 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3600 0 0 {name=MPIN l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inj_n = not inj_p on vring: drives the 4u switch PMOS gate} 1140 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 3570 0 0 {name=l305 lab=vring}
+C {lab_pin.sym} 1180 3600 0 0 {name=l306 lab=inj_p}
+C {lab_pin.sym} 1220 3630 0 0 {name=l307 lab=inj_n}
+C {lab_pin.sym} 1220 3600 0 0 {name=l308 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3600 0 0 {name=MNIN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inj_n NMOS} 1440 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 3570 0 0 {name=l309 lab=inj_n}
+C {lab_pin.sym} 1480 3600 0 0 {name=l310 lab=inj_p}
+C {lab_pin.sym} 1520 3630 0 0 {name=l311 lab=VSS}
+C {lab_pin.sym} 1520 3600 0 0 {name=l312 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3940 0 0 {name=MPPN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {park_n = not hold on vring: drives three 4u dummy PMOS gates} 540 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 3910 0 0 {name=l405 lab=vring}
+C {lab_pin.sym} 580 3940 0 0 {name=l406 lab=hold}
+C {lab_pin.sym} 620 3970 0 0 {name=l407 lab=park_n}
+C {lab_pin.sym} 620 3940 0 0 {name=l408 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3940 0 0 {name=MNPN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {park_n NMOS} 840 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 3910 0 0 {name=l409 lab=park_n}
+C {lab_pin.sym} 880 3940 0 0 {name=l410 lab=hold}
+C {lab_pin.sym} 920 3970 0 0 {name=l411 lab=VSS}
+C {lab_pin.sym} 920 3940 0 0 {name=l412 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3940 0 0 {name=MPPP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {park_p = hold at vring level: drives three 3u dummy NMOS gates} 1140 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 3910 0 0 {name=l413 lab=vring}
+C {lab_pin.sym} 1180 3940 0 0 {name=l414 lab=park_n}
+C {lab_pin.sym} 1220 3970 0 0 {name=l415 lab=park_p}
+C {lab_pin.sym} 1220 3940 0 0 {name=l416 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3940 0 0 {name=MNPP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {park_p NMOS} 1440 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 3910 0 0 {name=l417 lab=park_p}
+C {lab_pin.sym} 1480 3940 0 0 {name=l418 lab=park_n}
+C {lab_pin.sym} 1520 3970 0 0 {name=l419 lab=VSS}
+C {lab_pin.sym} 1520 3940 0 0 {name=l420 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4280 0 0 {name=MPRH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch H reset} -60 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 4250 0 0 {name=l501 lab=VDD}
+C {lab_pin.sym} -20 4280 0 0 {name=l502 lab=en}
+C {lab_pin.sym} 20 4310 0 0 {name=l503 lab=sh}
+C {lab_pin.sym} 20 4280 0 0 {name=l504 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4280 0 0 {name=MNSH0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {H set by a4 (refclk low after pulse 3: its pulse is long over, so the stage-0 switch and the three park switches let go together) ...} 240 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 4250 0 0 {name=l505 lab=sh}
+C {lab_pin.sym} 280 4280 0 0 {name=l506 lab=a4}
+C {lab_pin.sym} 320 4310 0 0 {name=l507 lab=th}
+C {lab_pin.sym} 320 4280 0 0 {name=l508 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4280 0 0 {name=MNSH1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {... and qd} 540 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 4250 0 0 {name=l509 lab=th}
+C {lab_pin.sym} 580 4280 0 0 {name=l510 lab=qd}
+C {lab_pin.sym} 620 4310 0 0 {name=l511 lab=VSS}
+C {lab_pin.sym} 620 4280 0 0 {name=l512 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4280 0 0 {name=MPOH l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {qh inverter} 840 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 4250 0 0 {name=l513 lab=VDD}
+C {lab_pin.sym} 880 4280 0 0 {name=l514 lab=sh}
+C {lab_pin.sym} 920 4310 0 0 {name=l515 lab=qh}
+C {lab_pin.sym} 920 4280 0 0 {name=l516 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4280 0 0 {name=MNOH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {qh inverter NMOS} 1140 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 4250 0 0 {name=l517 lab=qh}
+C {lab_pin.sym} 1180 4280 0 0 {name=l518 lab=sh}
+C {lab_pin.sym} 1220 4310 0 0 {name=l519 lab=VSS}
+C {lab_pin.sym} 1220 4280 0 0 {name=l520 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4280 0 0 {name=MPKH l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keeper high} 1440 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 4250 0 0 {name=l521 lab=VDD}
+C {lab_pin.sym} 1480 4280 0 0 {name=l522 lab=qh}
+C {lab_pin.sym} 1520 4310 0 0 {name=l523 lab=sh}
+C {lab_pin.sym} 1520 4280 0 0 {name=l524 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4280 0 0 {name=MNKH l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak keeper low} 1740 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 4250 0 0 {name=l525 lab=sh}
+C {lab_pin.sym} 1780 4280 0 0 {name=l526 lab=qh}
+C {lab_pin.sym} 1820 4310 0 0 {name=l527 lab=VSS}
+C {lab_pin.sym} 1820 4280 0 0 {name=l528 lab=VSS}

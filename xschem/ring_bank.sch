@@ -99,13 +99,13 @@ C {lab_pin.sym} 620 510 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 580 540 0 0 {name=l48 lab=C}
 C {lab_pin.sym} 620 570 0 0 {name=l49 lab=D}
 C {lab_pin.sym} 620 540 0 0 {name=l50 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 540 0 0 {name=MN6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS mirror diode, unit of MN7} 840 590 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 540 0 0 {name=MN6 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS mirror diode 2u/0.2u, unit of MN7: short, so node D (MN7's 96 gates) settles in under 1 ns (0.5u took 10 ns at tt)} 840 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 510 0 0 {name=l51 lab=D}
 C {lab_pin.sym} 880 540 0 0 {name=l52 lab=D}
 C {lab_pin.sym} 920 570 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 920 540 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 540 0 0 {name=MN7 l=0.5u w=192u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 540 0 0 {name=MN7 l=0.2u w=192u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {x96 sink into MPD: about 2 mA, so the 10 pF of source gates on vbp slews from VDD in about 3 ns after en (1 mA took 6 ns at ss)} 1140 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 510 0 0 {name=l55 lab=vbp}
 C {lab_pin.sym} 1180 540 0 0 {name=l56 lab=D}
@@ -159,8 +159,8 @@ C {lab_pin.sym} 620 850 0 0 {name=l87 lab=vring}
 C {lab_pin.sym} 580 880 0 0 {name=l88 lab=runb}
 C {lab_pin.sym} 620 910 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 620 880 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MCDEC l=4u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {vring decoupling, 200 um2 of gate (about 2 pF): keeps the ring's 28 GHz current ripple off vring} 840 930 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MCDEC l=4u w=250u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vring decoupling, 1000 um2 of gate (about 10 pF): with a current-fed vring of 2 pF the ring started and stayed in its common-mode mode at ss, 85 C, code 255 (3.25 GHz); 10 pF makes vring stiff enough for that mode to die as it does on an ideal supply} 840 930 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 850 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 880 880 0 0 {name=l92 lab=vring}
 C {lab_pin.sym} 920 910 0 0 {name=l93 lab=VSS}

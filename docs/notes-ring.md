@@ -1,0 +1,98 @@
+# Ring group notes (ring_stage, ring_bank, inj_sw, injgen)
+
+Design failures met while reworking the ring after the review of the first circuit (F3, F4, F7,
+F11, F12), each with its cause, its fix and the run that showed it. Figures are schematic
+simulations (ngspice 45, IHP SG13G2 models). "Probe" runs were block decks of the ring with an
+ideal vring source or a PMOS bank stand-in, with every node load (next NMOS and skew PMOS gates,
+switch drains, 1 fF of wire, two 1.5 fF dcc_buf stand-ins), run at the kit's corners; they are not
+committed. Bench runs are `signoff sim benches/ring.toml ...` with the committed cells.
+
+## Ring stage
+
+R1. **No series devices: the ring falls into its common-mode (p = n) mode.** With footers and
+headers gone and a 3u cross-coupled pair on 12u/16u inputs, the ring ended with ph_r[0] and
+ph_r[4] in phase (about 2.6 GHz, adjacent phases 90 degrees apart) in 12 of 38 probe runs, among
+them fast_cold at vring 0.7 V and slow at 0.8 V: that mode is stable there. Cause: the supply ramp
+excites the common mode, and a cross-coupled pair under 0.25 x wn cannot make it decay. Fix: the
+pair at 0.375 x wn (6u on 16u): from a forced common-mode start plus a 50 ps kick, the ring went to
+its 45-degree mode at every corner and vring tried (0.65 to 1.3 V). Cost: about 6 % of f at slow.
+A cross-coupled NMOS pair made it worse (common mode kept at slow, 1.02 V).
+
+R2. **A weak kick from one device does not start the right mode.** A 0.5u NMOS holding ph_r[0] low
+while vring is under about 0.5 V (a vring-low detector on VDD) let the ring start in the common
+mode at ff, 85 C (vring 0.92 V). Holding stage 0 alone with its injection switch during the ramp
+then gave a slow multi-edge mode at tt, vring 0.8 V (about 1.4 GHz with glitching nodes, still
+there at 40 ns): the 3u/4u switch loses to the 16u/21u stage, so the held stage sits half way and
+the release launches several edges. Fix: during the start hold injgen turns on all four inj_sw
+(stage 0's through inj_p/inj_n, the dummies' through park_p/park_n): every outp pulled low, every
+outn pulled high, the fundamental mode's snapshot, while vring rises; the hold ends with the end
+of an injection pulse one reference period later. Probe: 45-degree mode at every corner and bank
+setting tried, release time 2.0 to 4.5 ns. A three-edge start decays to the fundamental within
+12 ns (forced by .ic at tt 0.8 V, ff 0.7 V, ss 1.0 V).
+
+## Bank and bias
+
+R3. **Threshold-referenced loop starved at ss, 1.08 V (attempt 1 of the bias).** Vgs(MN1)/R with a
+2u/0.5u follower and 4u/0.5u mirrors: node B sat within 30 mV of VDD at slow_cold, the PMOS mirror
+in triode; the unit current was 17 uA at slow against 27 uA at fast_cold (0.63x). Fix: follower
+10u/0.5u and mirrors 16u/0.5u (B 0.3 V below VDD at slow): 0.71x to 0.78x. Probe of the bias.
+
+R4. **Start-up device that holds itself on.** Sensing A (the resistor node) to turn the start-up
+off: A sits near the sense device's threshold, so the start-up stayed on at tt and sank 2.5 mA,
+or (made weak) took 8 ns to start the loop at slow. Fix: sense node B (near 0.8 V when running)
+and a stronger start-up load (0.3u/1u): the loop starts within about 1 ns of en.
+
+R5. **Higher current density in MN1 made the corner spread worse (attempt 2 of the bias).** MN1 at
+1u/1u (hoping for its zero-temperature-coefficient point) gave 0.57x at slow_cold against fast:
+the stacked Vgs of MN1 and the follower then leave no headroom at 1.08 V. Kept 4u/1u.
+
+R6. **Where the remaining corner spread comes from (analysis).** Unit current slow / fast_cold
+= 0.71: rppd is 24 % higher at wcs than at bcs (0.81), the reference voltage Vgs(MN1) is only 10 %
+higher at ss, 85 C than at ff, -40 C (temperature undoes the process shift: 1.10), and channel-
+length modulation of the L = 0.3u sources at 1.32 V against 1.08 V takes the rest (0.80). A PTAT
+reference would favour slow over fast_cold but lose slow_cold against fast (0.54x); a constant-gm
+one likewise (0.43x). No single simple reference gives a unit current that rises at both slow
+corners. What closes the range instead is a bank wide enough to pull vring near VDD at slow with
+the current it has (R7).
+
+R7. **Top code short at slow with a narrow bank (attempt 3).** Units of 2.7u/0.3u (W/L 9): vring
+0.96 V and 3.69 GHz at slow, code 255 (probe, bank in the loop). Cause: the top-code current at slow
+is about 5.5 mA of saturated current, and with W/L 9 a unit is still far in saturation at 100 mV,
+so under 60 % of it reaches vring. Fix: units of 8u/0.3u (W/L 27, 0.7 % dl per instance): vring
+1.009 V and 4.11 GHz at slow, 1.017 V and 4.20 GHz at slow_cold, with vbp settled (probe at 26 ns).
+
+R8. **vbp slow to settle at wake.** The 350 unit gates put about 10 pF on vbp; with a 1 mA diode it
+took 6 ns to slew from VDD at slow (and the reference itself took 4 ns to start), so a ring
+released 5 ns after en ran about 10 % slow at first. First fix: a 2 mA diode (x96 mirror, 96-unit
+diode: same vbp) and the faster start-up of R4. That left a 10 ns tail (vring at code 0, tt, still
+rising by 30 mV from 14 to 38 ns; bench ring_range at tt, sweep run): node D carries the gates of
+the 96 MN7 fingers and was driven by one 2u/0.5u diode at 20 uA. Copying 4x I_ref into it instead
+made the reference loop overshoot 1.6x to 2.3x (node C then carries 4x the mirror gate). Fix: MN6
+and MN7 at L = 0.2u (their ratio only sets the absolute unit current): the bank current reaches
+93 % of its final value 4.5 ns after en at tt, 92 % 7.5 ns after en at ss, 85 C, with 3 %
+overshoot at ff, -40 C (probe of the bank with vring held at 0.7 V).
+
+R9. **Kit trap: a wide single finger.** A PMOS of 64u/0.5u with ng = 1 carried 0.5 uA where the same
+device with ng = 8 carried 90 uA (tt, Vsg 0.48 V): the models misbehave for fingers that wide,
+silently. Every device here keeps its fingers at or under 10 um.
+
+## Injection
+
+R10. **Injection pulse a whole carrier period wide: the ring swallowed a cycle each reference
+period.** The first injgen made the pulse with a three-inverter replica loaded like a ring node
+(2u gate loads) and a three-high AOI on vring: at ff, -40 C the switch stayed on for about 300 ps
+(one carrier period), held ph_r[0] low through a whole cycle and the ring ran at 7 cycles a
+reference period (0.8 to 0.92 of 8 f_ref in all three detuned runs; ring_lock at fast_cold, first
+run). Fix: the replica at fan-out one without extra loads, the pulse from NAND(g1, d3) and the
+switch drive from NAND(pb, holdb) and an inverter (two gates instead of the three-high AOI): the
+switch is on for about 150 ps at ff, -40 C (debug deck of the lock run).
+
+R11. **Park switches released before stage 0's: a slow multi-edge start.** With the hold ending at
+pulse 3 (latch H set by a3), park_p fell with the hold while stage 0's switch stayed on to the end
+of that pulse, 400 ps later; stages 1..3 ran against a held stage 0 and the ring left the hold in a
+slow mode with glitching nodes (about 1.5 GHz for 2 ns) until the next injection cleared it
+(ff, -40 C). Fix: one more latch (D at pulse 3, H at the refclk low after it): the hold ends half a
+reference period after pulse 3, when no pulse is on, and all four switches let go together; the
+ring starts cleanly in its 45-degree mode about four carrier cycles before the next pulse.
+
+(lock-range runs: docs/lock-range.txt)
