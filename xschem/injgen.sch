@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {injgen: injection pulse generator and start sequencer. VDD domain: refclk passes the gating latch MPX (transparent only while refclk is low, D = en), so the first gate NAND(refclk, x) never starts or cuts a pulse mid-way (no runt); with en = 0, x = 0 and refclk toggles only that gate. a1 = gated refclk, a2..a4 its delayed copies. Five set-latches, all reset by en = 0, step once per reference edge: A (end of gated pulse 1), B (A and refclk low), R (B and pulse 2: run rises, at least one reference period after en; ring_bank releases vring), C (R and refclk low), D (C and pulse 3), H (D and refclk low: the start hold ends, stage 0 and the park switches together, half a reference period after pulse 3, so the ring starts about four carrier cycles before the next pulse, near its phase). hold = R and not H, one and a half reference periods long, independent of inj_en, so the ring is released also during calibration. vring domain (every driver below is supplied from vring, so inj_p, inj_n, park_p, park_n swing 0..vring): g1 = gated refclk, d1..d3 a replica delay chain on vring whose delay tracks the ring stage delay; pb = NAND(g1, d3), low for about two ring stage delays (a fixed share of T at every corner); inj_p = NAND(pb, holdb) (pulse or start hold), inj_n its complement; park_p = hold, park_n its complement; g1 carries the injection train only with inj_en.} -500 -900 0 0 0 0.25 0.25 {}
+T {injgen: injection pulse generator and start sequencer. VDD domain: refclk passes the gating latch MPX (transparent only while refclk is low, D = en), so the first gate NAND(refclk, x) never starts or cuts a pulse mid-way (no runt); with en = 0, x = 0 and refclk toggles only that gate. a1 = gated refclk, a2..a4 its delayed copies. Five set-latches, all reset by en = 0, step once per reference edge: A (end of gated pulse 1), B (A and refclk low), R (B and pulse 2: run rises, at least one reference period after en; ring_bank releases vring), C (R and refclk low), D (C and pulse 3), H (D and refclk low: the start hold ends, stage 0 and the park switches together, half a reference period after pulse 3, so the ring starts about four carrier cycles before the next pulse, near its phase). hold = R and not H, one and a half reference periods long, independent of inj_en, so the ring is released also during calibration. vring domain (every driver below is supplied from vring, so inj_p, inj_n, park_p, park_n swing 0..vring): g1 = gated refclk, d1 a replica delay on vring whose delay tracks the ring stage delay; pb = NAND(g1, d1), low for about two ring stage delays (a fixed share of T at every corner); inj_p = NAND(pb, holdb) (pulse or start hold), inj_n its complement; park_p = hold, park_n its complement; g1 carries the injection train only with inj_en.} -500 -900 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 -340 0 0 {name=p3 lab=vring}
@@ -389,7 +389,7 @@ C {lab_pin.sym} 1480 2920 0 0 {name=l246 lab=geb}
 C {lab_pin.sym} 1520 2950 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 1520 2920 0 0 {name=l248 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MPD1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica delay on vring: d1..d3, inverters of the ring stage's P/N ratio at fan-out one, whose delay follows vring like the ring's own; the pulse (g1 and d3) lasts their three delays, about two ring stage delays (T/4)} -60 3310 0 0 0 0.15 0.15 {}
+T {replica delay on vring: d1, an inverter of the ring stage P/N ratio whose delay follows vring like the ring stage delay; the pulse (g1 and d1, with the NAND and driver edges) lasts about two ring stage delays, T/4 (three such inverters gave 150 ps at ff, -40 C: the ring locked only below its own frequency)} -60 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3230 0 0 {name=l249 lab=vring}
 C {lab_pin.sym} -20 3260 0 0 {name=l250 lab=g1}
 C {lab_pin.sym} 20 3290 0 0 {name=l251 lab=d1}
@@ -400,52 +400,34 @@ C {lab_pin.sym} 320 3230 0 0 {name=l253 lab=d1}
 C {lab_pin.sym} 280 3260 0 0 {name=l254 lab=g1}
 C {lab_pin.sym} 320 3290 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 320 3260 0 0 {name=l256 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3260 0 0 {name=MPD2 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {d2 PMOS} 540 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 3230 0 0 {name=l257 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3260 0 0 {name=MCD1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate load on d1 (about 4 fF, a ring node's load per um of its NMOS times 1.3u): sets the replica delay, so the pulse is about T/4 wide} 540 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 3230 0 0 {name=l257 lab=VSS}
 C {lab_pin.sym} 580 3260 0 0 {name=l258 lab=d1}
-C {lab_pin.sym} 620 3290 0 0 {name=l259 lab=d2}
-C {lab_pin.sym} 620 3260 0 0 {name=l260 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3260 0 0 {name=MND2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {d2 NMOS} 840 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 3230 0 0 {name=l261 lab=d2}
-C {lab_pin.sym} 880 3260 0 0 {name=l262 lab=d1}
-C {lab_pin.sym} 920 3290 0 0 {name=l263 lab=VSS}
-C {lab_pin.sym} 920 3260 0 0 {name=l264 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3260 0 0 {name=MPD3 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {d3 PMOS} 1140 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 3230 0 0 {name=l265 lab=vring}
-C {lab_pin.sym} 1180 3260 0 0 {name=l266 lab=d2}
-C {lab_pin.sym} 1220 3290 0 0 {name=l267 lab=d3}
-C {lab_pin.sym} 1220 3260 0 0 {name=l268 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3260 0 0 {name=MND3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {d3 NMOS} 1440 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 3230 0 0 {name=l269 lab=d3}
-C {lab_pin.sym} 1480 3260 0 0 {name=l270 lab=d2}
-C {lab_pin.sym} 1520 3290 0 0 {name=l271 lab=VSS}
-C {lab_pin.sym} 1520 3260 0 0 {name=l272 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3260 0 0 {name=MPPA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pb = NAND(g1, d3) on vring: low for the pulse} 1740 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 3290 0 0 {name=l259 lab=VSS}
+C {lab_pin.sym} 620 3260 0 0 {name=l260 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3260 0 0 {name=MPPA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pb = NAND(g1, d1) on vring: low for the pulse} 1740 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 3230 0 0 {name=l273 lab=vring}
 C {lab_pin.sym} 1780 3260 0 0 {name=l274 lab=g1}
 C {lab_pin.sym} 1820 3290 0 0 {name=l275 lab=pb}
 C {lab_pin.sym} 1820 3260 0 0 {name=l276 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3260 0 0 {name=MPPB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND pull-up on d3} 2040 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3260 0 0 {name=MPPB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND pull-up on d1} 2040 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 3230 0 0 {name=l277 lab=vring}
-C {lab_pin.sym} 2080 3260 0 0 {name=l278 lab=d3}
+C {lab_pin.sym} 2080 3260 0 0 {name=l278 lab=d1}
 C {lab_pin.sym} 2120 3290 0 0 {name=l279 lab=pb}
 C {lab_pin.sym} 2120 3260 0 0 {name=l280 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3260 0 0 {name=MNPA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NAND stack 2u, g1 side} 2340 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3260 0 0 {name=MNPA l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack 4u, g1 side: pb must fall fully within the short overlap of g1 and d1} 2340 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 3230 0 0 {name=l281 lab=pb}
 C {lab_pin.sym} 2380 3260 0 0 {name=l282 lab=g1}
 C {lab_pin.sym} 2420 3290 0 0 {name=l283 lab=n4}
 C {lab_pin.sym} 2420 3260 0 0 {name=l284 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3260 0 0 {name=MNPB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NAND stack, d3 side} 2640 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3260 0 0 {name=MNPB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND stack, d1 side} 2640 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2720 3230 0 0 {name=l285 lab=n4}
-C {lab_pin.sym} 2680 3260 0 0 {name=l286 lab=d3}
+C {lab_pin.sym} 2680 3260 0 0 {name=l286 lab=d1}
 C {lab_pin.sym} 2720 3290 0 0 {name=l287 lab=VSS}
 C {lab_pin.sym} 2720 3260 0 0 {name=l288 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPIA l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
