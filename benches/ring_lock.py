@@ -47,7 +47,7 @@ def refclk(vdd, t_ref):
 
 def locked_deck(vdd, code, t_ref, inj_en, stop):
     en_at = fx.REF_DELAY + t_ref + fx.CLK_Q
-    return (rr.RING + fx.supplies(vdd) + refclk(vdd, t_ref) + fx.logic_pin("en", vdd, 0, [(en_at, 1)])
+    return (rr.RING.replace("{vdd}", str(vdd)) + fx.supplies(vdd) + refclk(vdd, t_ref) + fx.logic_pin("en", vdd, 0, [(en_at, 1)])
             + fx.logic_pin("injen", vdd, inj_en) + rr.bits("c", 8, [(0, code)], vdd)
             + rr.bits("f", 5, [(0, fx.FINE_MID)], vdd) + fx.tran(rr.STEP_PS, stop)), en_at
 
@@ -74,7 +74,7 @@ def phases(data, names, ref_edges, first, last, strict=True):
 def locked_run(session, name, code, t_ref):
     stop = fx.REF_DELAY + N_REF * t_ref
     body, en_at = locked_deck(session.vdd, code, t_ref, 1, stop)
-    data = session.run(name, body, rr.PHR + ["v(refclk)"], stop * 1e9)
+    data = session.run(name, body, rr.PHR + ["v(refclk)", "i(vdut)", "i(vinjd)"], stop * 1e9)
     ref = m.crossings(*data["v(refclk)"], session.vdd / 2, "rise")
     n = len(ref) - 2                  # periods whose pulses (and one cycle beyond) are in the record
     last = phases(data, rr.PHR, ref, n - 8, n)          # last 8 such periods, all eight nodes
@@ -92,7 +92,11 @@ def locked_run(session, name, code, t_ref):
     np.savetxt(session.folder / f"wake_{name}.csv",
                np.column_stack([(ref[start:n] - en_at) * 1e9, m.wrap180(track - final)]),
                delimiter=",", header="t_from_en_ns,phase_error_deg", comments="")
-    return locked, in_mode, float(np.max(drift)), spacing, last, wake
+    t, i_ring = data["i(vdut)"]
+    _, i_inj = data["i(vinjd)"]
+    window = t >= ref[n - 8]
+    power = (-session.vdd * float(np.mean(i_ring[window])), -session.vdd * float(np.mean(i_inj[window])))
+    return locked, in_mode, float(np.max(drift)), spacing, last, wake, power
 
 
 def main():
@@ -112,7 +116,7 @@ def main():
     for tag, e in (("minus", -DETUNE), ("zero", 0.0), ("plus", DETUNE)):
         t_ref = 8.0 / (f_free * (1.0 + e))
         try:
-            locked, in_mode, drift, spacing, last, wake = locked_run(session, f"lock_{tag}", code, t_ref)
+            locked, in_mode, drift, spacing, last, wake, power = locked_run(session, f"lock_{tag}", code, t_ref)
         except m.MeasureError as error:
             failures.append(f"e = {e:+.3f}: {error}")
             continue
@@ -125,6 +129,8 @@ def main():
             dev = m.grid_deviation(np.array([m.circular_mean(last[:, k]) for k in range(8)]))
             print(f"inj_dist_deg = {max(abs(dev[0]), abs(dev[4])):.3f}")
             print(f"grid_dev_max_deg = {float(np.max(np.abs(dev))):.3f}")
+            print(f"power_ring_mw = {power[0] * 1e3:.3f}")
+            print(f"power_injgen_mw = {power[1] * 1e3:.3f}")
         if not locked:
             failures.append(f"e = {e:+.3f}: {'not locked' if in_mode else 'not in the 45-degree mode'}")
     print(f"cost_cpu_s_per_ns = {session.cost():.3f}")

@@ -13,8 +13,8 @@ Runs per corner (one ngspice thread each, limits by count of cycles):
                       cycles after 3 ns, counted from the ring's release at the end of the hold),
                       vring at code 255.
   sweep               the code stepped while the ring runs, as the calibration does: codes 0..4,
-                      both sides of every coarse carry, 253..255; each code held 3 ns, then 10
-                      cycles counted.
+                      both sides of every coarse carry, 253..255; each code held 3 ns (7 ns after a
+                      jump of more than one code), then 10 cycles counted.
   near                the three codes around 3.5 GHz (found from sweep) and the fine word at the
                       middle one: fine 0, 1, 2, 4, 8, 16, 31, 20 cycles each.
 Frequencies are taken on ph_r[0] at the middle of its own swing.
@@ -36,6 +36,7 @@ STEP_PS = 5
 CARRIER = 8 * fx.F_REF
 EN_AT = fx.ref_edge(1) + fx.CLK_Q
 SETTLE = 3e-9            # after a code change (and after the ring's release)
+JUMP = 4e-9              # extra settling after a jump of more than one code
 SWEEP_T0 = 14e-9         # first code change of a sweep: the hold has ended and the bias settled by then
 PHR = [f"v(phr{k})" for k in range(8)]
 PROBES = ["v(run)", "v(park_p)", "v(vring)"]
@@ -46,7 +47,9 @@ RING = (".include spice/ring.spice\n"
         "xn VSS n VSS VSS sg13_lv_nmos w=0.35u l=0.2u ng=1 m=1\n"
         "xp VDD n VDD VDD sg13_lv_pmos w=0.35u l=0.2u ng=1 m=1\n"
         ".ends dccload\n"
-        "xinj VDD 0 vring en injen refclk inj_p inj_n park_p park_n run injgen\n"
+        "* injgen on its own supply source (vinjd), so that its current is told apart from the ring's\n"
+        "vinjd VDDI 0 {vdd}\n"
+        "xinj VDDI 0 vring en injen refclk inj_p inj_n park_p park_n run injgen\n"
         "xring VDD 0 en run inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4\n"
         "+ phr0 phr1 phr2 phr3 phr4 phr5 phr6 phr7 park_p park_n vring ring\n"
         + "".join(f"xla{k} VDD 0 phr{k} dccload\nxlb{k} VDD 0 phr{k} dccload\n" for k in range(8)))
@@ -68,7 +71,7 @@ def bits(prefix, width, schedule, vdd):
 
 
 def deck(vdd, code_schedule, fine_schedule, stop):
-    return (RING + fx.supplies(vdd) + fx.refclk(vdd) + fx.logic_pin("en", vdd, 0, [(EN_AT, 1)])
+    return (RING.replace("{vdd}", str(vdd)) + fx.supplies(vdd) + fx.refclk(vdd) + fx.logic_pin("en", vdd, 0, [(EN_AT, 1)])
             + fx.logic_pin("injen", vdd, 0) + bits("c", 8, code_schedule, vdd) + bits("f", 5, fine_schedule, vdd)
             + fx.tran(STEP_PS, stop))
 
@@ -93,10 +96,14 @@ def stepped(session, name, codes, fines, cycles):
     t, sched_c, sched_f, spans = SWEEP_T0, [(0, codes[0])], [(0, fines[0])], []
     for i, (code, fine) in enumerate(zip(codes, fines)):
         hold = window(code) + (cycles - 10) / (1.5e9 + 8e6 * code)
+        # after a jump of more than one code (and for the first code) vring moves far, and with its
+        # 10 pF it needs longer than 3 ns to settle: the code is held JUMP longer before its count
+        jump = JUMP if i == 0 or abs(code - codes[i - 1]) > 1 else 0.0
+        hold += jump
         if i:
             sched_c.append((t, code))
             sched_f.append((t, fine))
-        spans.append((t, t + hold))
+        spans.append((t + jump, t + hold))
         t += hold
     stop = t
     data = session.run(name, deck(session.vdd, sched_c, sched_f, stop), [PHR[0], "v(vring)"], stop * 1e9)

@@ -352,115 +352,115 @@ C {lab_pin.sym} 1520 2550 0 0 {name=l221 lab=hold}
 C {lab_pin.sym} 1480 2580 0 0 {name=l222 lab=holdb}
 C {lab_pin.sym} 1520 2610 0 0 {name=l223 lab=VSS}
 C {lab_pin.sym} 1520 2580 0 0 {name=l224 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2920 0 0 {name=MPGE1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2920 0 0 {name=MPGE1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {geb = NAND(a1, inj_en), VDD level: the injection train exists only with inj_en (the run latches use a1 directly)} -60 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2890 0 0 {name=l225 lab=VDD}
 C {lab_pin.sym} -20 2920 0 0 {name=l226 lab=a1}
 C {lab_pin.sym} 20 2950 0 0 {name=l227 lab=geb}
 C {lab_pin.sym} 20 2920 0 0 {name=l228 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2920 0 0 {name=MPGE2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2920 0 0 {name=MPGE2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {NAND pull-up on inj_en} 240 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 2890 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} 280 2920 0 0 {name=l230 lab=inj_en}
 C {lab_pin.sym} 320 2950 0 0 {name=l231 lab=geb}
 C {lab_pin.sym} 320 2920 0 0 {name=l232 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2920 0 0 {name=MNGE1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2920 0 0 {name=MNGE1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NAND stack, a1 side} 540 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 2890 0 0 {name=l233 lab=geb}
 C {lab_pin.sym} 580 2920 0 0 {name=l234 lab=a1}
 C {lab_pin.sym} 620 2950 0 0 {name=l235 lab=n3}
 C {lab_pin.sym} 620 2920 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2920 0 0 {name=MNGE2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2920 0 0 {name=MNGE2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NAND stack, inj_en side} 840 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 2890 0 0 {name=l237 lab=n3}
 C {lab_pin.sym} 880 2920 0 0 {name=l238 lab=inj_en}
 C {lab_pin.sym} 920 2950 0 0 {name=l239 lab=VSS}
 C {lab_pin.sym} 920 2920 0 0 {name=l240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2920 0 0 {name=MPG1 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2920 0 0 {name=MPG1 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {g1 = gated refclk at vring level (a VDD-level input turns the vring PMOS hard off); 2x the replica inverter: it drives d1 and the pulse NAND} 1140 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2890 0 0 {name=l241 lab=vring}
 C {lab_pin.sym} 1180 2920 0 0 {name=l242 lab=geb}
 C {lab_pin.sym} 1220 2950 0 0 {name=l243 lab=g1}
 C {lab_pin.sym} 1220 2920 0 0 {name=l244 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2920 0 0 {name=MNG1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2920 0 0 {name=MNG1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {g1 NMOS} 1440 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 2890 0 0 {name=l245 lab=g1}
 C {lab_pin.sym} 1480 2920 0 0 {name=l246 lab=geb}
 C {lab_pin.sym} 1520 2950 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 1520 2920 0 0 {name=l248 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MPD1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MPD1 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {replica delay on vring: d1, an inverter of the ring stage P/N ratio whose delay follows vring like the ring stage delay; the pulse (g1 and d1, with the NAND and driver edges) lasts about two ring stage delays, T/4 (three such inverters gave 150 ps at ff, -40 C: the ring locked only below its own frequency)} -60 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3230 0 0 {name=l249 lab=vring}
 C {lab_pin.sym} -20 3260 0 0 {name=l250 lab=g1}
 C {lab_pin.sym} 20 3290 0 0 {name=l251 lab=d1}
 C {lab_pin.sym} 20 3260 0 0 {name=l252 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=MND1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=MND1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {d1 NMOS} 240 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 3230 0 0 {name=l253 lab=d1}
 C {lab_pin.sym} 280 3260 0 0 {name=l254 lab=g1}
 C {lab_pin.sym} 320 3290 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 320 3260 0 0 {name=l256 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3260 0 0 {name=MCD1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3260 0 0 {name=MCD1 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gate load on d1 (about 4 fF, a ring node's load per um of its NMOS times 1.3u): sets the replica delay, so the pulse is about T/4 wide} 540 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 3230 0 0 {name=l257 lab=VSS}
 C {lab_pin.sym} 580 3260 0 0 {name=l258 lab=d1}
 C {lab_pin.sym} 620 3290 0 0 {name=l259 lab=VSS}
 C {lab_pin.sym} 620 3260 0 0 {name=l260 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3260 0 0 {name=MPPA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3260 0 0 {name=MPPA l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pb = NAND(g1, d1) on vring: low for the pulse} 1740 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 3230 0 0 {name=l273 lab=vring}
 C {lab_pin.sym} 1780 3260 0 0 {name=l274 lab=g1}
 C {lab_pin.sym} 1820 3290 0 0 {name=l275 lab=pb}
 C {lab_pin.sym} 1820 3260 0 0 {name=l276 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3260 0 0 {name=MPPB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3260 0 0 {name=MPPB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {NAND pull-up on d1} 2040 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 3230 0 0 {name=l277 lab=vring}
 C {lab_pin.sym} 2080 3260 0 0 {name=l278 lab=d1}
 C {lab_pin.sym} 2120 3290 0 0 {name=l279 lab=pb}
 C {lab_pin.sym} 2120 3260 0 0 {name=l280 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3260 0 0 {name=MNPA l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3260 0 0 {name=MNPA l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NAND stack 4u, g1 side: pb must fall fully within the short overlap of g1 and d1} 2340 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 3230 0 0 {name=l281 lab=pb}
 C {lab_pin.sym} 2380 3260 0 0 {name=l282 lab=g1}
 C {lab_pin.sym} 2420 3290 0 0 {name=l283 lab=n4}
 C {lab_pin.sym} 2420 3260 0 0 {name=l284 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3260 0 0 {name=MNPB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3260 0 0 {name=MNPB l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NAND stack, d1 side} 2640 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2720 3230 0 0 {name=l285 lab=n4}
 C {lab_pin.sym} 2680 3260 0 0 {name=l286 lab=d1}
 C {lab_pin.sym} 2720 3290 0 0 {name=l287 lab=VSS}
 C {lab_pin.sym} 2720 3260 0 0 {name=l288 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPIA l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPIA l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {inj_p = NAND(pb, holdb) on vring: high for the pulse or the start hold; drives the 3u switch NMOS and the inj_n inverter} -60 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3570 0 0 {name=l289 lab=vring}
 C {lab_pin.sym} -20 3600 0 0 {name=l290 lab=pb}
 C {lab_pin.sym} 20 3630 0 0 {name=l291 lab=inj_p}
 C {lab_pin.sym} 20 3600 0 0 {name=l292 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=MPIB l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=MPIB l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {NAND pull-up on holdb (VDD level)} 240 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 3570 0 0 {name=l293 lab=vring}
 C {lab_pin.sym} 280 3600 0 0 {name=l294 lab=holdb}
 C {lab_pin.sym} 320 3630 0 0 {name=l295 lab=inj_p}
 C {lab_pin.sym} 320 3600 0 0 {name=l296 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MNIA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MNIA l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NAND stack, pb side} 540 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 3570 0 0 {name=l297 lab=inj_p}
 C {lab_pin.sym} 580 3600 0 0 {name=l298 lab=pb}
 C {lab_pin.sym} 620 3630 0 0 {name=l299 lab=n5}
 C {lab_pin.sym} 620 3600 0 0 {name=l300 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNIB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNIB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NAND stack, holdb side} 840 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 3570 0 0 {name=l301 lab=n5}
 C {lab_pin.sym} 880 3600 0 0 {name=l302 lab=holdb}
 C {lab_pin.sym} 920 3630 0 0 {name=l303 lab=VSS}
 C {lab_pin.sym} 920 3600 0 0 {name=l304 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3600 0 0 {name=MPIN l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3600 0 0 {name=MPIN l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {inj_n = not inj_p on vring: drives the 4u switch PMOS gate} 1140 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 3570 0 0 {name=l305 lab=vring}
 C {lab_pin.sym} 1180 3600 0 0 {name=l306 lab=inj_p}
 C {lab_pin.sym} 1220 3630 0 0 {name=l307 lab=inj_n}
 C {lab_pin.sym} 1220 3600 0 0 {name=l308 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3600 0 0 {name=MNIN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3600 0 0 {name=MNIN l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {inj_n NMOS} 1440 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 3570 0 0 {name=l309 lab=inj_n}
 C {lab_pin.sym} 1480 3600 0 0 {name=l310 lab=inj_p}

@@ -76,6 +76,13 @@ R9. **Kit trap: a wide single finger.** A PMOS of 64u/0.5u with ng = 1 carried 0
 device with ng = 8 carried 90 uA (tt, Vsg 0.48 V): the models misbehave for fingers that wide,
 silently. Every device here keeps its fingers at or under 10 um.
 
+R14. **Bench: steps read across an unsettled vring.** With 10 pF on vring, the range bench's 3 ns
+after a code change was too short after a jump of many codes (code 4 to 31, 223 to 253): the
+first code of each carry pair read low and the step at 0/1 and 31/32 read 1.14 % and 0.97 %
+where the settled steps are 0.57 % and 0.41 % (ring_range at slow, with 2 pF and then 10 pF).
+Fix (bench): a code that follows a jump of more than one code is held 4 ns longer before its
+10 cycles are counted.
+
 ## Injection
 
 R10. **Injection pulse a whole carrier period wide: the ring swallowed a cycle each reference
@@ -94,5 +101,23 @@ slow mode with glitching nodes (about 1.5 GHz for 2 ns) until the next injection
 (ff, -40 C). Fix: one more latch (D at pulse 3, H at the refclk low after it): the hold ends half a
 reference period after pulse 3, when no pulse is on, and all four switches let go together; the
 ring starts cleanly in its 45-degree mode about four carrier cycles before the next pulse.
+
+R13. **Pulse too long, then none.** With R10's three-inverter replica the switch was still on for
+150 ps at ff, -40 C (about 190 degrees): the ring locked at -2 % detuning but not at 0 or +2 %
+(phase moving 114 and 137 degrees a reference period; ring_lock at fast_cold, second run): a
+pulse that long covers both edges of ph_r[0] and only retards. One inverter made the overlap of g1
+and d1 so short that the weak pulse NAND never fell (inj_p peaked at 0.09 V). Fix: one replica
+inverter loaded with a 2u gate, and the pulse NAND at 4u/2u: inj_p is 80 to 107 ps wide at its
+mid-swing at ff, -40 C, peaking at 0.52 V of a 0.81 V vring (debug deck).
+
+R12. **The start hold cannot hold the ring at ss, 85 C, code 255: common-mode mode on a soft vring.**
+With vring near 1.0 V the 3u/4u switches lose to the 16u/21u stages: during the hold stages 0..2
+oscillate locally (only stage 3 stays held), and at the release the ring went into its
+common-mode mode (ph_r[0] and ph_r[4] in phase, 3.25 GHz against 4.19 GHz in the 45-degree mode)
+and stayed there to the end of the record (ring_range at slow, start255). On an ideal supply the
+same stage leaves that mode within 14 ns at ss, 1.0 V (probe), so the current-fed vring with 2 pF
+of decoupling holds it. Fix: 10 pF on vring (1000 um2 of NMOS gate); with 8 pF added the same
+start went to the 45-degree mode within 2 ns (debug rerun of the failing deck). The hold itself is
+then only a differential kick at stage 3; its weakness at high vring is recorded here.
 
 (lock-range runs: docs/lock-range.txt)
