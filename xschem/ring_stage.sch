@@ -37,13 +37,13 @@ C {lab_pin.sym} 920 170 0 0 {name=l13 lab=vring}
 C {lab_pin.sym} 880 200 0 0 {name=l14 lab=skn}
 C {lab_pin.sym} 920 230 0 0 {name=l15 lab=outp}
 C {lab_pin.sym} 920 200 0 0 {name=l16 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPL1 l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cross-coupled PMOS 6u (0.375 x wn): below 0.25 x wn the ring can run in its common-mode (p = n) mode, which is stable at low vring (fast_cold 0.7 V, slow 0.8 V) with 3u; 6u makes that mode decay at every corner tested, for about 6 % of f at slow} 1140 250 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPL1 l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled PMOS 8u (0.5 x wn): with 3u the common-mode (p = n) mode is stable at low vring (fast_cold 0.7 V, slow 0.8 V); with 6u it decays on an ideal supply but not on the current-fed vring at code 255 (ss 85 C and ff -40 C from rest); 8u starts in the 45-degree mode there (5.2 and 5.6 ns), for about 5 % of f at slow} 1140 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 170 0 0 {name=l17 lab=vring}
 C {lab_pin.sym} 1180 200 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 1220 230 0 0 {name=l19 lab=outn}
 C {lab_pin.sym} 1220 200 0 0 {name=l20 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPL2 l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPL2 l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {latch twin of MPL1} 1440 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 170 0 0 {name=l21 lab=vring}
 C {lab_pin.sym} 1480 200 0 0 {name=l22 lab=outn}
