@@ -48,7 +48,7 @@ wake-sweep: setup netlist
 # The ring group's block benches (benches/ring.toml): free-running range, steps, fine and start-up.
 ring-range: netlist
 	signoff sim benches/ring.toml ring_range --corner slow,slow_cold,fast,fast_cold,tt -j 2 \
-	  --out build/signoff/ring-range | tee docs/ring-range.txt
+	  --out build/signoff/ring-range | tee build/ring-range.txt
 
 # Lock range of the ring with injgen, detuned +/-2 % both ways, slow_cold and fast_cold first (review
 # finding F3); recorded in docs/lock-range.txt, failures too (about 5 CPU-minutes a corner).

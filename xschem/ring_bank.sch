@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ring_bank: PMOS current-source bank VDD -> vring, one monotonic word I = I_base + (code + fine/16) x I_u. Every source (L = 0.3u, unit u = 8u/0.3u) has its gate on vbp and reaches vring through a PMOS switch on its inverted bit; the base's switch is always on, so every path has the same drop. Reference: threshold-referenced loop, I_ref = Vgs(MN1)/R1 (MN2 follower, MP3/MP4 mirror, wide so the loop keeps its headroom at ss, 1.08 V), with a start-up (MSU1..MSU4) that injects current until node B rises and is off afterwards; mirrored x1 into MN6 and x96 by MN7 into the 96-unit diode MPD that sets vbp. en = 0: MPOFFC, MNOFFB, MNOFFD stop the reference, MPVB holds vbp at VDD (every source off), no static path. run = 0 (en = 1): the bias settles while MNCL clamps vring near VSS; run releases vring and the ring starts with its supply. Unit current about 18 uA at ss, 85 C to 25 uA at ff, -40 C (the threshold reference falls at slow, see docs/notes-ring.md).} -500 -900 0 0 0 0.25 0.25 {}
+T {ring_bank: PMOS current-source bank VDD -> vring, one monotonic word I = I_base + (code + fine/16) x I_u. Every source (L = 0.3u, unit u = 9u/0.3u) has its gate on vbp and reaches vring through a PMOS switch on its inverted bit; the base's switch is always on, so every path has the same drop. Reference: threshold-referenced loop, I_ref = Vgs(MN1)/R1 (MN2 follower, MP3/MP4 mirror, wide so the loop keeps its headroom at ss, 1.08 V), with a start-up (MSU1..MSU4) that injects current until node B rises and is off afterwards; mirrored x1 into MN6 and x96 by MN7 into the 96-unit diode MPD that sets vbp. en = 0: MPOFFC, MNOFFB, MNOFFD stop the reference, MPVB holds vbp at VDD (every source off), no static path. run = 0 (en = 1): the bias settles while MNCL clamps vring near VSS; run releases vring and the ring starts with its supply. Unit current about 18 uA at ss, 85 C to 25 uA at ff, -40 C (the threshold reference falls at slow, see docs/notes-ring.md).} -500 -900 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -500 -340 0 0 {name=p3 lab=en}
@@ -29,8 +29,8 @@ C {lab_pin.sym} 20 170 0 0 {name=l1 lab=B}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=0.5e-6 l=39e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {R1 rppd 0.5u x 39u (about 20 kohm): I_ref about 20 uA} 240 250 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=0.5e-6 l=37.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R1 rppd 0.5u x 37.5u (about 20 kohm): I_ref about 20 uA, set so f(0) <= 3.0 GHz at ff, -40 C} 240 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 170 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 300 230 0 0 {name=l6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MN2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -117,8 +117,8 @@ C {lab_pin.sym} 1520 510 0 0 {name=l59 lab=D}
 C {lab_pin.sym} 1480 540 0 0 {name=l60 lab=enb}
 C {lab_pin.sym} 1520 570 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1520 540 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 540 0 0 {name=MPD l=0.3u w=768u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {vbp diode, 96 units of 8u/0.3u (I_u = I_ref x 96 / 96): one device whose mismatch scales with its area} 1740 590 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 540 0 0 {name=MPD l=0.3u w=864u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vbp diode, 96 units of 9u/0.3u (I_u = I_ref x 96 / 96): one device whose mismatch scales with its area} 1740 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 510 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 1780 540 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 1820 570 0 0 {name=l65 lab=vbp}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 920 850 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 880 880 0 0 {name=l92 lab=vring}
 C {lab_pin.sym} 920 910 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 920 880 0 0 {name=l94 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=MSB l=0.3u w=600u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=MSB l=0.3u w=675u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {base source, 75 units: sets f(0) (2.9 GHz at ff, -40 C)} 1140 930 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 850 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 1180 880 0 0 {name=l96 lab=vbp}
@@ -177,8 +177,8 @@ C {lab_pin.sym} 1520 850 0 0 {name=l99 lab=db}
 C {lab_pin.sym} 1480 880 0 0 {name=l100 lab=VSS}
 C {lab_pin.sym} 1520 910 0 0 {name=l101 lab=vring}
 C {lab_pin.sym} 1520 880 0 0 {name=l102 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1220 0 0 {name=MS0 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {c0 source, 1 unit (8u/0.3u: dw 4 nm and dl 2 nm are 0.05 % and 0.7 % of it)} -60 1270 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1220 0 0 {name=MS0 l=0.3u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {c0 source, 1 unit (9u/0.3u, W/L 30: wide enough that the top codes pull vring to about 60 mV under VDD at ss, 85 C; dw 4 nm and dl 2 nm are 0.04 % and 0.7 % of it)} -60 1270 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1190 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} -20 1220 0 0 {name=l104 lab=vbp}
 C {lab_pin.sym} 20 1250 0 0 {name=l105 lab=d0}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 920 1190 0 0 {name=l115 lab=b0}
 C {lab_pin.sym} 880 1220 0 0 {name=l116 lab=c0}
 C {lab_pin.sym} 920 1250 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 920 1220 0 0 {name=l118 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1220 0 0 {name=MS1 l=0.3u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1220 0 0 {name=MS1 l=0.3u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c1 source, 2 units} 1140 1270 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1190 0 0 {name=l119 lab=VDD}
 C {lab_pin.sym} 1180 1220 0 0 {name=l120 lab=vbp}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 2120 1190 0 0 {name=l131 lab=b1}
 C {lab_pin.sym} 2080 1220 0 0 {name=l132 lab=c1}
 C {lab_pin.sym} 2120 1250 0 0 {name=l133 lab=VSS}
 C {lab_pin.sym} 2120 1220 0 0 {name=l134 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MS2 l=0.3u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MS2 l=0.3u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c2 source, 4 units} -60 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1530 0 0 {name=l135 lab=VDD}
 C {lab_pin.sym} -20 1560 0 0 {name=l136 lab=vbp}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 920 1530 0 0 {name=l147 lab=b2}
 C {lab_pin.sym} 880 1560 0 0 {name=l148 lab=c2}
 C {lab_pin.sym} 920 1590 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 920 1560 0 0 {name=l150 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1560 0 0 {name=MS3 l=0.3u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1560 0 0 {name=MS3 l=0.3u w=72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c3 source, 8 units} 1140 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1530 0 0 {name=l151 lab=VDD}
 C {lab_pin.sym} 1180 1560 0 0 {name=l152 lab=vbp}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 2120 1530 0 0 {name=l163 lab=b3}
 C {lab_pin.sym} 2080 1560 0 0 {name=l164 lab=c3}
 C {lab_pin.sym} 2120 1590 0 0 {name=l165 lab=VSS}
 C {lab_pin.sym} 2120 1560 0 0 {name=l166 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MS4 l=0.3u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MS4 l=0.3u w=144u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c4 source, 16 units} -60 1950 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1870 0 0 {name=l167 lab=VDD}
 C {lab_pin.sym} -20 1900 0 0 {name=l168 lab=vbp}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 920 1870 0 0 {name=l179 lab=b4}
 C {lab_pin.sym} 880 1900 0 0 {name=l180 lab=c4}
 C {lab_pin.sym} 920 1930 0 0 {name=l181 lab=VSS}
 C {lab_pin.sym} 920 1900 0 0 {name=l182 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MS5 l=0.3u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MS5 l=0.3u w=288u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c5 source: one coarse unit of 32 units (coarse bits are 1, 2 and 4 separate instances of it: each carries its own dl draw)} 1140 1950 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1870 0 0 {name=l183 lab=VDD}
 C {lab_pin.sym} 1180 1900 0 0 {name=l184 lab=vbp}
@@ -321,13 +321,13 @@ C {lab_pin.sym} 2120 1870 0 0 {name=l195 lab=b5}
 C {lab_pin.sym} 2080 1900 0 0 {name=l196 lab=c5}
 C {lab_pin.sym} 2120 1930 0 0 {name=l197 lab=VSS}
 C {lab_pin.sym} 2120 1900 0 0 {name=l198 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=MS6A l=0.3u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=MS6A l=0.3u w=288u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c6 source, first coarse unit} -60 2290 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2210 0 0 {name=l199 lab=VDD}
 C {lab_pin.sym} -20 2240 0 0 {name=l200 lab=vbp}
 C {lab_pin.sym} 20 2270 0 0 {name=l201 lab=d6}
 C {lab_pin.sym} 20 2240 0 0 {name=l202 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2240 0 0 {name=MS6B l=0.3u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2240 0 0 {name=MS6B l=0.3u w=288u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c6 source, second coarse unit} 240 2290 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 2210 0 0 {name=l203 lab=VDD}
 C {lab_pin.sym} 280 2240 0 0 {name=l204 lab=vbp}
@@ -351,25 +351,25 @@ C {lab_pin.sym} 1220 2210 0 0 {name=l215 lab=b6}
 C {lab_pin.sym} 1180 2240 0 0 {name=l216 lab=c6}
 C {lab_pin.sym} 1220 2270 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 1220 2240 0 0 {name=l218 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2580 0 0 {name=MS7A l=0.3u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2580 0 0 {name=MS7A l=0.3u w=288u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c7 source, coarse unit 1 of 4} -60 2630 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2550 0 0 {name=l219 lab=VDD}
 C {lab_pin.sym} -20 2580 0 0 {name=l220 lab=vbp}
 C {lab_pin.sym} 20 2610 0 0 {name=l221 lab=d7}
 C {lab_pin.sym} 20 2580 0 0 {name=l222 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2580 0 0 {name=MS7B l=0.3u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2580 0 0 {name=MS7B l=0.3u w=288u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c7 source, coarse unit 2 of 4} 240 2630 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 2550 0 0 {name=l223 lab=VDD}
 C {lab_pin.sym} 280 2580 0 0 {name=l224 lab=vbp}
 C {lab_pin.sym} 320 2610 0 0 {name=l225 lab=d7}
 C {lab_pin.sym} 320 2580 0 0 {name=l226 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2580 0 0 {name=MS7C l=0.3u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2580 0 0 {name=MS7C l=0.3u w=288u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c7 source, coarse unit 3 of 4} 540 2630 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 2550 0 0 {name=l227 lab=VDD}
 C {lab_pin.sym} 580 2580 0 0 {name=l228 lab=vbp}
 C {lab_pin.sym} 620 2610 0 0 {name=l229 lab=d7}
 C {lab_pin.sym} 620 2580 0 0 {name=l230 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2580 0 0 {name=MS7D l=0.3u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2580 0 0 {name=MS7D l=0.3u w=288u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c7 source, coarse unit 4 of 4} 840 2630 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 2550 0 0 {name=l231 lab=VDD}
 C {lab_pin.sym} 880 2580 0 0 {name=l232 lab=vbp}
@@ -393,7 +393,7 @@ C {lab_pin.sym} 1820 2550 0 0 {name=l243 lab=b7}
 C {lab_pin.sym} 1780 2580 0 0 {name=l244 lab=c7}
 C {lab_pin.sym} 1820 2610 0 0 {name=l245 lab=VSS}
 C {lab_pin.sym} 1820 2580 0 0 {name=l246 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2920 0 0 {name=MSF0 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2920 0 0 {name=MSF0 l=0.3u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {f0 source, u/16 (width-scaled at the same L; fine need only be monotonic)} -60 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2890 0 0 {name=l247 lab=VDD}
 C {lab_pin.sym} -20 2920 0 0 {name=l248 lab=vbp}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 920 2890 0 0 {name=l259 lab=g0}
 C {lab_pin.sym} 880 2920 0 0 {name=l260 lab=f0}
 C {lab_pin.sym} 920 2950 0 0 {name=l261 lab=VSS}
 C {lab_pin.sym} 920 2920 0 0 {name=l262 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2920 0 0 {name=MSF1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2920 0 0 {name=MSF1 l=0.3u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {f1 source, u/8} 1140 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2890 0 0 {name=l263 lab=VDD}
 C {lab_pin.sym} 1180 2920 0 0 {name=l264 lab=vbp}
@@ -441,7 +441,7 @@ C {lab_pin.sym} 2120 2890 0 0 {name=l275 lab=g1}
 C {lab_pin.sym} 2080 2920 0 0 {name=l276 lab=f1}
 C {lab_pin.sym} 2120 2950 0 0 {name=l277 lab=VSS}
 C {lab_pin.sym} 2120 2920 0 0 {name=l278 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MSF2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MSF2 l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {f2 source, u/4} -60 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3230 0 0 {name=l279 lab=VDD}
 C {lab_pin.sym} -20 3260 0 0 {name=l280 lab=vbp}
@@ -465,7 +465,7 @@ C {lab_pin.sym} 920 3230 0 0 {name=l291 lab=g2}
 C {lab_pin.sym} 880 3260 0 0 {name=l292 lab=f2}
 C {lab_pin.sym} 920 3290 0 0 {name=l293 lab=VSS}
 C {lab_pin.sym} 920 3260 0 0 {name=l294 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3260 0 0 {name=MSF3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3260 0 0 {name=MSF3 l=0.3u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {f3 source, u/2} 1140 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 3230 0 0 {name=l295 lab=VDD}
 C {lab_pin.sym} 1180 3260 0 0 {name=l296 lab=vbp}
@@ -489,7 +489,7 @@ C {lab_pin.sym} 2120 3230 0 0 {name=l307 lab=g3}
 C {lab_pin.sym} 2080 3260 0 0 {name=l308 lab=f3}
 C {lab_pin.sym} 2120 3290 0 0 {name=l309 lab=VSS}
 C {lab_pin.sym} 2120 3260 0 0 {name=l310 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MSF4 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MSF4 l=0.3u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {f4 source, u} -60 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3570 0 0 {name=l311 lab=VDD}
 C {lab_pin.sym} -20 3600 0 0 {name=l312 lab=vbp}

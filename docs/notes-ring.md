@@ -83,6 +83,18 @@ where the settled steps are 0.57 % and 0.41 % (ring_range at slow, with 2 pF and
 Fix (bench): a code that follows a jump of more than one code is held 4 ns longer before its
 10 cycles are counted.
 
+R17. **f(255) at slow 0.5 % short after R15.** With the 8u cross-coupled pair f(255) was 3.978 GHz
+at slow (from rest; 3.982 GHz in the code sweep), vring 1.007 V (ring_range at slow, units
+8u/0.3u). Fix: units 9u/0.3u (W/L 30) and R1 37.5u (4 % more unit current): 4.020 GHz, vring
+1.011 V (ring_range at slow, second run); f(0) at ff, -40 C rises from 2.86 to about 2.90 GHz.
+
+R18. **Sleep current over budget: the bank's sources leak into the clamped vring.** With en = 0 the
+sources are off (gates at VDD) but the bit switches stay on for the code held, and vring is held at
+VSS by the clamp: about 3.5 mm of PMOS at Vgs = 0 leaks 6.6 uA at ff, 1.32 V, 85 C, code 255 (deck
+ring_sleep at fast; budget 2 uA; injgen under 0.1 uA). Fix not made in this session: gate every
+bit switch with en (a NAND2 of the bit and en in place of each bit inverter, and the base switch
+on enb), so that in sleep each leakage path has two off devices in series.
+
 ## Injection
 
 R10. **Injection pulse a whole carrier period wide: the ring swallowed a cycle each reference
@@ -119,5 +131,26 @@ same stage leaves that mode within 14 ns at ss, 1.0 V (probe), so the current-fe
 of decoupling holds it. Fix: 10 pF on vring (1000 um2 of NMOS gate); with 8 pF added the same
 start went to the 45-degree mode within 2 ns (debug rerun of the failing deck). The hold itself is
 then only a differential kick at stage 3; its weakness at high vring is recorded here.
+
+R15. **Common-mode start also at ff, -40 C, code 255, with 10 pF.** The same start went into the
+common-mode mode at 5.94 GHz with vring 1.08 V (ring_range at fast_cold, start255). Fix: the
+cross-coupled pair from 6u to 8u (0.5 x wn): from the same decks the ring starts in its 45-degree
+mode at ff, -40 C (5.6 ns, 7.19 GHz) and ss, 85 C (5.2 ns, 3.92 GHz with 4u/5.3u switches); cost
+about 5 % of f at slow. Debug reruns of the failing decks with the new stage.
+
+R16. **Lock range not reached (four attempts, fast_cold).** (1) First pulse, about 300 ps: a cycle
+swallowed each reference period, no lock at -2, 0, +2 %. (2) 150 ps pulse (three replica
+inverters), 3u/4u switches: locked at -2 % (phase steady to 0.1 deg, phases 42.7 to 47.7 deg apart,
+within 5 deg 36.9 ns after en) but not at 0 % (114 deg a period) or +2 % (137 deg): a pulse covering
+both edges of ph_r[0] only retards. (3) about 90 ps, peaking at 0.52 V: no lock at -2 % (55 deg a
+period, the free ring's 2880 e) nor at 0 % (9.4 deg a period: the ring under injection runs 0.3 %
+off its measured free frequency and the pulse cannot pull even that); the grid deviation there was
+0.46 deg, so the disturbance budget is not what limits. (4) full-swing pulse, 4u/5.3u switches: no
+lock at -2 % (24 deg a period). Analysis: 58 deg of correction per injection needs the switch to
+move ph_r[0]'s edge by 45 ps within a pulse of about T/4 against a stage that drives about five
+times harder (16u NMOS, 21u + 8u PMOS): the switch must be about half the stage's width, adding
+about 4 fF of drain on every ph_r node (equal-load rule), about 5 % of f at slow, which the slow
+corners do not have after R15. Open: a stronger switch with a smaller stage, or an injection at
+two stages, both of which move the range figures; not run in this session.
 
 (lock-range runs: docs/lock-range.txt)
