@@ -122,7 +122,10 @@ def from_rest(session, code):
                        PHR + PROBES, stop * 1e9)
     mid = session.vdd / 2
     t_run = m.need(m.crossings(*data["v(run)"], mid, "rise"), 1, "run with inj_en = 0")[0]
-    t_rel = m.need(m.crossings(*data["v(park_p)"], 0.5 * data["v(vring)"][1][-1], "fall"), 1,
+    # park_p swings 0..vring, and vring may still be rising when the hold ends (ss, -40 C, code 0):
+    # the hold ends where park_p falls through half of its own highest level
+    t_park, v_park = data["v(park_p)"]
+    t_rel = m.need(m.crossings(t_park, v_park, 0.5 * float(np.max(v_park)), "fall"), 1,
                    "the end of the start hold")[0]
     edges = []
     for name in PHR:

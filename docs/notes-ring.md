@@ -95,6 +95,12 @@ ring_sleep at fast; budget 2 uA; injgen under 0.1 uA). Fix not made in this sess
 bit switch with en (a NAND2 of the bit and en in place of each bit inverter, and the base switch
 on enb), so that in sleep each leakage path has two off devices in series.
 
+R19. **Bench: the end of the hold missed at ss, -40 C, code 0.** With 10 pF on vring and the base
+current alone, vring was still rising (0.55 V of 0.83 V) when the hold ended, so park_p never
+crossed half of the final vring and the from-rest run at code 0 gave no figure, though the ring
+started in its 45-degree mode 10.1 ns after run (ring_range at slow_cold, first run). Fix (bench):
+the hold's end is where park_p falls through half of its own highest level.
+
 ## Injection
 
 R10. **Injection pulse a whole carrier period wide: the ring swallowed a cycle each reference
@@ -154,3 +160,27 @@ corners do not have after R15. Open: a stronger switch with a smaller stage, or 
 two stages, both of which move the range figures; not run in this session.
 
 (lock-range runs: docs/lock-range.txt)
+
+## Block figures (schematic, benches/ring.toml; ring + injgen, two 1.5 fF dcc_buf stand-ins a node)
+
+ring_range (inj_en = 0, fine = 16; f from rest = mean of 10 cycles 3 ns after the ring's release;
+steps from the code sweep; start-up from run, gamutphase.measure.startup):
+
+| corner | f(0) GHz | f(255) GHz | worst step % | step near 3.5 GHz % | start-up ns, code 0 / 255 | vring at 255 V | run |
+|---|---|---|---|---|---|---|---|
+| slow | 2.007 | 4.020 | 0.558 | 0.193 | 10.4 / 5.0 | 1.011 | final circuit |
+| fast_cold | 2.957 | 7.457 | 0.779 | 0.706 | 7.2 / 5.2 | 1.094 | final circuit |
+| tt | 2.388 | 5.731 | 0.633 | 0.490 | 8.3 / 5.1 | 1.072 | units 8u/0.3u, before R17 |
+
+Every code measured raised f (codes 0..4, both sides of every coarse carry, 253..255, the three
+codes around 3.5 GHz); the fine bits 0, 1, 2, 4, 8, 16, 31 at the middle code are monotonic (-6.5 to
++6.4 MHz about fine 16 at slow, -23.4 to +23.5 MHz at fast_cold).
+
+At the code nearest 3.5 GHz ph_r swings 0 to vring: 0.96 V at slow, 0.81 V at fast_cold, 0.88 V at
+tt; 20-80 % rise about 45 ps, 80-20 % fall about 30 ps at all three (the skew PMOS pull-up is the
+slower edge).
+
+ring_lock at slow_cold (final ring before R17): not locked at -2, 0 or +2 %; injection disturbance
+at e = 0 0.33 deg (but the ring was drifting 10.9 deg a period); ring and bank 5.47 mW, injgen
+0.03 mW at ss, 1.08 V, -40 C. ring_sleep at fast (ff, 1.32 V, 85 C, code 255): ring and bank
+6.6 uA, injgen under 0.1 uA.
