@@ -165,8 +165,8 @@ C {lab_pin.sym} 920 850 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 880 880 0 0 {name=l92 lab=vring}
 C {lab_pin.sym} 920 910 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 920 880 0 0 {name=l94 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=MSB l=0.3u w=675u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {base source, 75 units: sets f(0) (2.9 GHz at ff, -40 C)} 1140 930 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=MSB l=0.3u w=648u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {base source, 72 units: sets f(0) (75 units gave 3.02 GHz at ff, 85 C)} 1140 930 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 850 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 1180 880 0 0 {name=l96 lab=vbp}
 C {lab_pin.sym} 1220 910 0 0 {name=l97 lab=db}

@@ -88,6 +88,10 @@ at slow (from rest; 3.982 GHz in the code sweep), vring 1.007 V (ring_range at s
 8u/0.3u). Fix: units 9u/0.3u (W/L 30) and R1 37.5u (4 % more unit current): 4.020 GHz, vring
 1.011 V (ring_range at slow, second run); f(0) at ff, -40 C rises from 2.86 to about 2.90 GHz.
 
+R20. **f(0) at ff, 85 C over 3.0 GHz after R17.** 3.024 GHz (steps 0.76 % worst, 0.69 % near
+3.5 GHz; ring_range at fast with units 9u/0.3u and a 75-unit base). Fix: base 72 units (about
+60 MHz lower at every corner, and 1 % less current at the top code).
+
 R18. **Sleep current over budget: the bank's sources leak into the clamped vring.** With en = 0 the
 sources are off (gates at VDD) but the bit switches stay on for the code held, and vring is held at
 VSS by the clamp: about 3.5 mm of PMOS at Vgs = 0 leaks 6.6 uA at ff, 1.32 V, 85 C, code 255 (deck
@@ -166,13 +170,15 @@ two stages, both of which move the range figures; not run in this session.
 ring_range (inj_en = 0, fine = 16; f from rest = mean of 10 cycles 3 ns after the ring's release;
 steps from the code sweep; start-up from run, gamutphase.measure.startup):
 
-| corner | f(0) GHz | f(255) GHz | worst step % | step near 3.5 GHz % | start-up ns, code 0 / 255 | vring at 255 V | run |
+| corner | f(0) GHz | f(255) GHz | worst step % | step near 3.5 GHz % | start-up ns, code 0 / 255 | vring at 255 V | circuit |
 |---|---|---|---|---|---|---|---|
-| slow | 2.007 | 4.020 | 0.558 | 0.193 | 10.4 / 5.0 | 1.011 | final circuit |
-| fast_cold | 2.957 | 7.457 | 0.779 | 0.706 | 7.2 / 5.2 | 1.094 | final circuit |
-| tt | 2.388 | 5.731 | 0.633 | 0.490 | 8.3 / 5.1 | 1.072 | units 8u/0.3u, before R17 |
+| slow | 1.956 | 4.015 | 0.564 | 0.194 | 10.2 / 5.0 | 1.011 | final (committed) |
+| fast | 2.943 | 7.220 | 0.765 | 0.686 | 6.7 / 4.8 | 1.092 | final (committed) |
+| fast_cold | 2.957 | 7.457 | 0.779 | 0.706 | 7.2 / 5.2 | 1.094 | base 75 units (before R20) |
+| slow_cold | not measured | not measured | - | - | 10.1 / 5.7 | 1.018 | base 75 units; the sweep was stopped |
+| tt | 2.388 | 5.731 | 0.633 | 0.490 | 8.3 / 5.1 | 1.072 | units 8u/0.3u (before R17) |
 
-Every code measured raised f (codes 0..4, both sides of every coarse carry, 253..255, the three
+Every code measured raised f at every corner run (codes 0..4, both sides of every coarse carry, 253..255, the three
 codes around 3.5 GHz); the fine bits 0, 1, 2, 4, 8, 16, 31 at the middle code are monotonic (-6.5 to
 +6.4 MHz about fine 16 at slow, -23.4 to +23.5 MHz at fast_cold).
 
