@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ring_stage: differential negative-skewed delay cell supplied from vring, with no device in series with its pull paths. outn = NOT inp through MNA (input from stage i-1), pulled up early by MPA from skp (stage i-2, negative skew); outp likewise through MNB and MPB. MPL1/MPL2 are the cross-coupled pair that makes the common-mode (p = n) ring mode unstable. The stage has no park devices: it rests at 0 V with vring = 0 (sleep and before run) and starts with its supply; the injection switch and its three dummies (inj_sw, whose gates are driven during the start hold) break the p = n symmetry. Sizes are for 31 ps loaded stage delay at ss, 85 C, vring = 1.02 V with every node load counted (next NMOS gate, skew PMOS gate, inj_sw drains, two dcc_buf inputs of 1.5 fF, 1 fF wire): 4.2 GHz at slow, 1.02 V (block probe, schematic).} -500 -800 0 0 0 0.25 0.25 {}
+T {ring_stage: differential negative-skewed delay cell supplied from vring, with no device in series with its pull paths. outn = NOT inp through MNA (input from stage i-1), pulled up early by MPA from skp (stage i-2, negative skew); outp likewise through MNB and MPB. MPL1/MPL2 are the cross-coupled pair that makes the common-mode (p = n) ring mode unstable. The stage has no park devices: it rests at 0 V with vring = 0 (sleep and before run) and starts with its supply; the injection switch and its three dummies (inj_sw, whose gates are driven during the start hold) break the p = n symmetry. Sizes are for 31 ps loaded stage delay at ss, 85 C, vring = 1.02 V with every node load counted (next NMOS gate, skew PMOS gate, inj_sw drains, two dcc_buf inputs of 1.5 fF, 1 fF wire): 4.015 GHz at ss, 85 C, code 255, vring 1.011 V (ring_range at slow, schematic).} -500 -800 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=vring}
 C {ipin.sym} -500 -340 0 0 {name=p3 lab=inn}
