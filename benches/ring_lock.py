@@ -4,23 +4,28 @@
 The same ring, injgen, loads and pins as ring_range (two dcc_buf input stand-ins on every ph_r).
 Per corner:
   find        the code stepped over 0, 32, .. 224, 255 (inj_en = 0): the code c nearest 3.5 GHz.
-  free        c from rest with inj_en = 0: its free-running frequency f0 (mean over 10 cycles after
-              3 ns from the ring's release).
-  lock_m/0/p  c from rest with inj_en = 1 and refclk at f_ref = f0 (1 + e) / 8 for e = -DETUNE, 0,
-              +DETUNE (the injection detuned from the free-running ring both ways), N_REF reference
-              periods long. Each run starts from en, so it also shows the wake: the phase of ph_r[0]
-              in each reference period (measure.carrier_phase at its mid-swing) against its value
-              over the last 4 periods, written to wake_<run>.csv in the run folder.
+  free        c from en with inj_en = 0, as long as a locked run: its free-running frequency f0 is
+              the mean over the last 8 reference periods (the same window as the lock figures, with
+              vring and the bias settled; 3 ns after the release read up to 0.4 % off, R21).
+  lock_<e>    c from rest with inj_en = 1 and refclk at f_ref = f0 (1 + e) / 8 for e = -2, -1, 0, +1,
+              +2 % (the injection detuned from the free-running ring both ways; inj_en also sets the
+              bank's pre-shift, so this is the calibrated code as the circuit uses it), N_REF
+              reference periods long. Each run starts from en, so it also shows the wake: the phase of
+              ph_r[0] in each reference period (measure.carrier_phase at its mid-swing) against its
+              value over the last 4 periods, written to wake_<run>.csv in the run folder.
 A run is locked when, over its last 8 reference periods, the phase of ph_r[0] moves by under
 1 degree a period (a slipping ring moves by 2880 e degrees a period) and the eight ph_r sit 45 +/-
 10 degrees apart in order (not the 135-degree, common-mode or a faster mode: its carrier is then
 8 f_ref by construction). At e = 0 the injection disturbance is the deviation of ph_r[0] and ph_r[4]
 from the best-fit 45-degree grid of the eight ph_r phases (measure.grid_deviation), circular mean
 over the last 8 periods.
-Prints lock_minus, lock_zero, lock_plus (1 locked, 0 not), detune_pct, inj_dist_deg,
-wake_<run>_ns (last period more than 5 degrees from the final phase, from en), f_free_ghz.
+Prints lock_<e> (1 locked, 0 not; e as minus2, minus1, zero, plus1, plus2), drift_<e>_deg,
+spacing_<e>_min/max_deg, wake_<e>_ns (last period more than 5 degrees from the final phase, from en),
+pulse_<e>_ps (inj_p's last pulse at half of vring), inj_dist_deg and grid_dev_max_deg at e = 0,
+power_ring_mw, power_injgen_mw, f_free_ghz, lock_code, cost_cpu_s_per_ns.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -34,8 +39,10 @@ from gamutphase import runner  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ring_range as rr  # noqa: E402
 
-DETUNE = 0.02
-N_REF = 34               # reference periods a locked run lasts (about 78 ns at 3.5 GHz)
+# detunings run, from the must (+/-1 %) to the budget (+/-2 %); RING_LOCK_DETUNE="-1,0,1" (in %)
+# runs a subset and RING_LOCK_CODE=c skips the code search, while working on one corner
+DETUNES = [float(x) / 100 for x in os.environ.get("RING_LOCK_DETUNE", "-2,-1,0,1,2").split(",")]
+N_REF = 28               # reference periods a locked run lasts (64 ns: wake target 35 ns, then 8 periods)
 CARRIER = 8 * fx.F_REF
 
 
@@ -71,10 +78,37 @@ def phases(data, names, ref_edges, first, last, strict=True):
     return np.array(rows)
 
 
+def free_run(session, code):
+    """The ring at a code with inj_en = 0 for N_REF reference periods: f over the last 8 of them."""
+    t_ref = fx.T_REF
+    stop = fx.REF_DELAY + N_REF * t_ref
+    body, _ = locked_deck(session.vdd, code, t_ref, 0, stop)
+    data = session.run("free", body, [rr.PHR[0]], stop * 1e9)
+    t, v = data[rr.PHR[0]]
+    start = stop - 8 * t_ref
+    edges = rr.mid_edges(t, v, start, stop)
+    m.need(edges, 20, "free-running edges over the last 8 reference periods")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def pulse_width(data, vring_level):
+    """Width of the last injection pulse on inj_p at half of vring (its swing), s."""
+    t, v = data["v(inj_p)"]
+    up = m.crossings(t, v, vring_level / 2, "rise")
+    down = m.crossings(t, v, vring_level / 2, "fall")
+    if len(up) < 2 or len(down) < 2:
+        return float("nan")
+    last = up[-1] if down[-1] > up[-1] else up[-2]
+    after = down[down > last]
+    return float(after[0] - last) if after.size else float("nan")
+
+
 def locked_run(session, name, code, t_ref):
     stop = fx.REF_DELAY + N_REF * t_ref
     body, en_at = locked_deck(session.vdd, code, t_ref, 1, stop)
-    data = session.run(name, body, rr.PHR + ["v(refclk)", "i(vdut)", "i(vinjd)"], stop * 1e9)
+    data = session.run(name, body, rr.PHR + ["v(refclk)", "i(vdut)", "i(vinjd)", "v(inj_p)", "v(vring)"], stop * 1e9)
+    tv, vr = data["v(vring)"]
+    width = pulse_width(data, float(np.mean(vr[tv > stop - 4e-9])))
     ref = m.crossings(*data["v(refclk)"], session.vdd / 2, "rise")
     n = len(ref) - 2                  # periods whose pulses (and one cycle beyond) are in the record
     last = phases(data, rr.PHR, ref, n - 8, n)          # last 8 such periods, all eight nodes
@@ -96,27 +130,30 @@ def locked_run(session, name, code, t_ref):
     _, i_inj = data["i(vinjd)"]
     window = t >= ref[n - 8]
     power = (-session.vdd * float(np.mean(i_ring[window])), -session.vdd * float(np.mean(i_inj[window])))
-    return locked, in_mode, float(np.max(drift)), spacing, last, wake, power
+    return locked, in_mode, float(np.max(drift)), spacing, last, wake, power, width
 
 
 def main():
     session = runner.Session()
-    coarse = [0, 32, 64, 96, 128, 160, 192, 224, 255]
-    result, _ = rr.stepped(session, "find", coarse, [fx.FINE_MID] * len(coarse), 10)
-    codes = np.array([c for c, _, _ in result])
-    values = np.array([f for _, _, f in result])
-    if not (np.all(np.diff(values) > 0) and values[0] <= CARRIER <= values[-1]):
-        raise m.MeasureError("3.5 GHz is not inside a monotonic free-running range at this corner")
-    code = int(round(np.interp(CARRIER, values, codes)))
-    _, f_free, _, _, _ = rr.from_rest(session, code)
+    if os.environ.get("RING_LOCK_CODE"):
+        code = int(os.environ["RING_LOCK_CODE"])
+    else:
+        coarse = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+        result, _ = rr.stepped(session, "find", coarse, [fx.FINE_MID] * len(coarse), 10)
+        codes = np.array([c for c, _, _ in result])
+        values = np.array([f for _, _, f in result])
+        if not (np.all(np.diff(values) > 0) and values[0] <= CARRIER <= values[-1]):
+            raise m.MeasureError("3.5 GHz is not inside a monotonic free-running range at this corner")
+        code = int(round(np.interp(CARRIER, values, codes)))
+    f_free = free_run(session, code)
     print(f"lock_code = {code}")
     print(f"f_free_ghz = {f_free / 1e9:.5f}")
-    print(f"detune_pct = {100 * DETUNE:.2f}")
     failures = []
-    for tag, e in (("minus", -DETUNE), ("zero", 0.0), ("plus", DETUNE)):
+    for e in DETUNES:
+        tag = "zero" if e == 0 else f"{'minus' if e < 0 else 'plus'}{abs(e) * 100:g}".replace(".", "p")
         t_ref = 8.0 / (f_free * (1.0 + e))
         try:
-            locked, in_mode, drift, spacing, last, wake, power = locked_run(session, f"lock_{tag}", code, t_ref)
+            locked, in_mode, drift, spacing, last, wake, power, width = locked_run(session, f"lock_{tag}", code, t_ref)
         except m.MeasureError as error:
             failures.append(f"e = {e:+.3f}: {error}")
             continue
@@ -125,6 +162,7 @@ def main():
         print(f"spacing_{tag}_min_deg = {float(np.min(spacing)):.2f}")
         print(f"spacing_{tag}_max_deg = {float(np.max(spacing)):.2f}")
         print(f"wake_{tag}_ns = {wake * 1e9:.2f}")
+        print(f"pulse_{tag}_ps = {width * 1e12:.1f}")
         if tag == "zero":
             dev = m.grid_deviation(np.array([m.circular_mean(last[:, k]) for k in range(8)]))
             print(f"inj_dist_deg = {max(abs(dev[0]), abs(dev[4])):.3f}")

@@ -50,7 +50,7 @@ RING = (".include spice/ring.spice\n"
         "* injgen on its own supply source (vinjd), so that its current is told apart from the ring's\n"
         "vinjd VDDI 0 {vdd}\n"
         "xinj VDDI 0 vring en injen refclk inj_p inj_n park_p park_n run injgen\n"
-        "xring VDD 0 en run inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4\n"
+        "xring VDD 0 en run injen inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4\n"
         "+ phr0 phr1 phr2 phr3 phr4 phr5 phr6 phr7 park_p park_n vring ring\n"
         + "".join(f"xla{k} VDD 0 phr{k} dccload\nxlb{k} VDD 0 phr{k} dccload\n" for k in range(8)))
 

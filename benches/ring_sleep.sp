@@ -15,7 +15,7 @@ vhi hi_src 0 {vdd}
 xbhi hi hi_src vbd 0 sg13g2_buf_1
 xinj VDDI 0 vring lo lo refclk inj_p inj_n park_p park_n run injgen
 * code 255 and fine 31: every bank switch closed, the worst case for leakage into vring
-xring VDD 0 lo run inj_p inj_n hi hi hi hi hi hi hi hi hi hi hi hi hi
+xring VDD 0 lo run lo inj_p inj_n hi hi hi hi hi hi hi hi hi hi hi hi hi
 + phr0 phr1 phr2 phr3 phr4 phr5 phr6 phr7 park_p park_n vring ring
 .option method=trap
 .tran 5p 40n uic

@@ -3,10 +3,10 @@
 * complement ph_r[k+4], so every ph_r node feeds exactly two buffer inputs (one inp, one inn)
 * and one switch or dummy inside ring: equal loads on every phase node.
 * park_p, park_n (injgen's start hold of stages 1..3) and vring (the ring supply, which injgen's
-* switch drivers use) pass through to injgen.
-.subckt core VDD VSS en run inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4
+* switch drivers use) pass through to injgen. inj_en sets the bank's pre-shift while injecting.
+.subckt core VDD VSS en run inj_en inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 park_p park_n vring
-xring VDD VSS en run inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4
+xring VDD VSS en run inj_en inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4
 + phr0 phr1 phr2 phr3 phr4 phr5 phr6 phr7 park_p park_n vring ring
 xdcc0 VDD VSS en phr0 phr4 ph0 dcc_buf
 xdcc1 VDD VSS en phr1 phr5 ph1 dcc_buf

@@ -9,7 +9,7 @@
 xenbuf en_d en VDD VSS sg13g2_buf_16
 * injgen ports: VDD VSS vring en inj_en refclk inj_p inj_n park_p park_n run
 xinjgen VDD VSS vring en_d inj_en refclk inj_p inj_n park_p park_n run injgen
-xcore VDD VSS en_d run inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4
+xcore VDD VSS en_d run inj_en inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 park_p park_n vring core
 xphsel VDD VSS en_d ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 out_sel pre phsel
 xdriver VDD VSS en_d out_sel out driver

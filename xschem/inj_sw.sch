@@ -11,25 +11,25 @@ C {ipin.sym} -500 -340 0 0 {name=p3 lab=inj_p}
 C {ipin.sym} -500 -310 0 0 {name=p4 lab=inj_n}
 C {iopin.sym} -500 -280 0 0 {name=p5 lab=outp}
 C {iopin.sym} -500 -250 0 0 {name=p6 lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS 3u to VSS: about a fifth of the stage's pull-up on outp (21u skew PMOS + 6u latch, at twice the PMOS strength per um), so a pulse moves the edge without owning the node} -60 250 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS 6u (two fingers sharing the drain: half the drain junction on outp) to VSS: holds outp low against the skew PMOS while the pulse lasts, so a pulse over ph_r[0]'s rising edge delays it by up to about 90 deg (single-pulse phase response at tt, ss -40 C, ff -40 C); 3u moved it by 16 deg at most. It costs 2.4 % of f at ss, 85 C (paid by the 6u latch)} -60 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=inj_p}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MP l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS 4u to vring: pulls outn up against the 16u input NMOS} 240 250 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MP l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS 8u (two fingers) to vring: holds outn high against the 16u input NMOS with MN} 240 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 170 0 0 {name=l5 lab=vring}
 C {lab_pin.sym} 280 200 0 0 {name=l6 lab=inj_n}
 C {lab_pin.sym} 320 230 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 320 200 0 0 {name=l8 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MND l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MND l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {dummy of MN on outn, gate at VSS (equal drain load)} 540 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 170 0 0 {name=l9 lab=outn}
 C {lab_pin.sym} 580 200 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 620 230 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPD l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPD l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {dummy of MP on outp, gate at vring (equal drain load)} 840 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 170 0 0 {name=l13 lab=vring}
 C {lab_pin.sym} 880 200 0 0 {name=l14 lab=vring}

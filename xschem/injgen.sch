@@ -389,15 +389,15 @@ C {lab_pin.sym} 1480 2920 0 0 {name=l246 lab=geb}
 C {lab_pin.sym} 1520 2950 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 1520 2920 0 0 {name=l248 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MPD1 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica delay on vring: d1, an inverter of the ring stage P/N ratio whose delay follows vring like the ring stage delay; the pulse (g1 and d1, with the NAND and driver edges) lasts about two ring stage delays, T/4 (three such inverters gave 150 ps at ff, -40 C: the ring locked only below its own frequency)} -60 3310 0 0 0 0.15 0.15 {}
+T {replica delay on vring: d1 = not g1 through three inverters of the ring stage P/N ratio (d2, d3, d1) whose delay follows vring like the ring stage delay; the pulse (g1 and d1, with the NAND and driver edges) lasts about half a carrier period at every corner. With one inverter the overlap of g1 and d1 was a runt: inj_p peaked at 0.65 V of 0.87 V as a 200 ps triangle and pulled the ring by under 40 deg (ring_lock at tt, R21); the injection pulls by holding ph_r[0] low over its rising edge, so a long flat pulse is what it needs} -60 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3230 0 0 {name=l249 lab=vring}
-C {lab_pin.sym} -20 3260 0 0 {name=l250 lab=g1}
+C {lab_pin.sym} -20 3260 0 0 {name=l250 lab=d3}
 C {lab_pin.sym} 20 3290 0 0 {name=l251 lab=d1}
 C {lab_pin.sym} 20 3260 0 0 {name=l252 lab=vring}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=MND1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {d1 NMOS} 240 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 3230 0 0 {name=l253 lab=d1}
-C {lab_pin.sym} 280 3260 0 0 {name=l254 lab=g1}
+C {lab_pin.sym} 280 3260 0 0 {name=l254 lab=d3}
 C {lab_pin.sym} 320 3290 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 320 3260 0 0 {name=l256 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3260 0 0 {name=MCD1 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -430,61 +430,61 @@ C {lab_pin.sym} 2720 3230 0 0 {name=l285 lab=n4}
 C {lab_pin.sym} 2680 3260 0 0 {name=l286 lab=d1}
 C {lab_pin.sym} 2720 3290 0 0 {name=l287 lab=VSS}
 C {lab_pin.sym} 2720 3260 0 0 {name=l288 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPIA l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inj_p = NAND(pb, holdb) on vring: high for the pulse or the start hold; drives the 3u switch NMOS and the inj_n inverter} -60 3650 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPIA l=0.13u w=10.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inj_p = NAND(pb, holdb) on vring: high for the pulse or the start hold; 10.4u/8u for the 6u switch NMOS (two fingers) and the inj_n inverter} -60 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3570 0 0 {name=l289 lab=vring}
 C {lab_pin.sym} -20 3600 0 0 {name=l290 lab=pb}
 C {lab_pin.sym} 20 3630 0 0 {name=l291 lab=inj_p}
 C {lab_pin.sym} 20 3600 0 0 {name=l292 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=MPIB l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=MPIB l=0.13u w=10.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {NAND pull-up on holdb (VDD level)} 240 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 3570 0 0 {name=l293 lab=vring}
 C {lab_pin.sym} 280 3600 0 0 {name=l294 lab=holdb}
 C {lab_pin.sym} 320 3630 0 0 {name=l295 lab=inj_p}
 C {lab_pin.sym} 320 3600 0 0 {name=l296 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MNIA l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MNIA l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NAND stack, pb side} 540 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 3570 0 0 {name=l297 lab=inj_p}
 C {lab_pin.sym} 580 3600 0 0 {name=l298 lab=pb}
 C {lab_pin.sym} 620 3630 0 0 {name=l299 lab=n5}
 C {lab_pin.sym} 620 3600 0 0 {name=l300 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNIB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNIB l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NAND stack, holdb side} 840 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 3570 0 0 {name=l301 lab=n5}
 C {lab_pin.sym} 880 3600 0 0 {name=l302 lab=holdb}
 C {lab_pin.sym} 920 3630 0 0 {name=l303 lab=VSS}
 C {lab_pin.sym} 920 3600 0 0 {name=l304 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3600 0 0 {name=MPIN l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {inj_n = not inj_p on vring: drives the 4u switch PMOS gate} 1140 3650 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3600 0 0 {name=MPIN l=0.13u w=10.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inj_n = not inj_p on vring, 10.4u/8u: drives the 8u switch PMOS gate} 1140 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 3570 0 0 {name=l305 lab=vring}
 C {lab_pin.sym} 1180 3600 0 0 {name=l306 lab=inj_p}
 C {lab_pin.sym} 1220 3630 0 0 {name=l307 lab=inj_n}
 C {lab_pin.sym} 1220 3600 0 0 {name=l308 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3600 0 0 {name=MNIN l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3600 0 0 {name=MNIN l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {inj_n NMOS} 1440 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 3570 0 0 {name=l309 lab=inj_n}
 C {lab_pin.sym} 1480 3600 0 0 {name=l310 lab=inj_p}
 C {lab_pin.sym} 1520 3630 0 0 {name=l311 lab=VSS}
 C {lab_pin.sym} 1520 3600 0 0 {name=l312 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3940 0 0 {name=MPPN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {park_n = not hold on vring: drives three 4u dummy PMOS gates} 540 3990 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3940 0 0 {name=MPPN l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {park_n = not hold on vring: drives three 8u dummy PMOS gates} 540 3990 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 3910 0 0 {name=l405 lab=vring}
 C {lab_pin.sym} 580 3940 0 0 {name=l406 lab=hold}
 C {lab_pin.sym} 620 3970 0 0 {name=l407 lab=park_n}
 C {lab_pin.sym} 620 3940 0 0 {name=l408 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3940 0 0 {name=MNPN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3940 0 0 {name=MNPN l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {park_n NMOS} 840 3990 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 3910 0 0 {name=l409 lab=park_n}
 C {lab_pin.sym} 880 3940 0 0 {name=l410 lab=hold}
 C {lab_pin.sym} 920 3970 0 0 {name=l411 lab=VSS}
 C {lab_pin.sym} 920 3940 0 0 {name=l412 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3940 0 0 {name=MPPP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {park_p = hold at vring level: drives three 3u dummy NMOS gates} 1140 3990 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3940 0 0 {name=MPPP l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {park_p = hold at vring level: drives three 6u dummy NMOS gates} 1140 3990 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 3910 0 0 {name=l413 lab=vring}
 C {lab_pin.sym} 1180 3940 0 0 {name=l414 lab=park_n}
 C {lab_pin.sym} 1220 3970 0 0 {name=l415 lab=park_p}
 C {lab_pin.sym} 1220 3940 0 0 {name=l416 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3940 0 0 {name=MNPP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3940 0 0 {name=MNPP l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {park_p NMOS} 1440 3990 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 3910 0 0 {name=l417 lab=park_p}
 C {lab_pin.sym} 1480 3940 0 0 {name=l418 lab=park_n}
@@ -532,3 +532,27 @@ C {lab_pin.sym} 1820 4250 0 0 {name=l525 lab=sh}
 C {lab_pin.sym} 1780 4280 0 0 {name=l526 lab=qh}
 C {lab_pin.sym} 1820 4310 0 0 {name=l527 lab=VSS}
 C {lab_pin.sym} 1820 4280 0 0 {name=l528 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 3260 0 0 {name=MPD2 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica inverter 2 of 3 (g1 to d2), as d1: fan-out one} 2940 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3020 3230 0 0 {name=l2001 lab=vring}
+C {lab_pin.sym} 2980 3260 0 0 {name=l2002 lab=g1}
+C {lab_pin.sym} 3020 3290 0 0 {name=l2003 lab=d2}
+C {lab_pin.sym} 3020 3260 0 0 {name=l2004 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3260 0 0 {name=MND2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica inverter 2 NMOS} 3240 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3320 3230 0 0 {name=l2005 lab=d2}
+C {lab_pin.sym} 3280 3260 0 0 {name=l2006 lab=g1}
+C {lab_pin.sym} 3320 3290 0 0 {name=l2007 lab=VSS}
+C {lab_pin.sym} 3320 3260 0 0 {name=l2008 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 3260 0 0 {name=MPD3 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica inverter 3 of 3 (d2 to d3), as d1: fan-out one} 3540 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3620 3230 0 0 {name=l2009 lab=vring}
+C {lab_pin.sym} 3580 3260 0 0 {name=l2010 lab=d2}
+C {lab_pin.sym} 3620 3290 0 0 {name=l2011 lab=d3}
+C {lab_pin.sym} 3620 3260 0 0 {name=l2012 lab=vring}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 3260 0 0 {name=MND3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica inverter 3 NMOS} 3840 3310 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3920 3230 0 0 {name=l2013 lab=d3}
+C {lab_pin.sym} 3880 3260 0 0 {name=l2014 lab=d2}
+C {lab_pin.sym} 3920 3290 0 0 {name=l2015 lab=VSS}
+C {lab_pin.sym} 3920 3260 0 0 {name=l2016 lab=VSS}

@@ -23,6 +23,7 @@ C {ipin.sym} -500 20 0 0 {name=p15 lab=f2}
 C {ipin.sym} -500 50 0 0 {name=p16 lab=f3}
 C {ipin.sym} -500 80 0 0 {name=p17 lab=f4}
 C {iopin.sym} -500 110 0 0 {name=p18 lab=vring}
+C {ipin.sym} -500 140 0 0 {name=p19 lab=inj_en}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference NMOS 4u/1u: its Vgs sits across R1, so I_ref = Vgs/R1} -60 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=B}
@@ -117,8 +118,8 @@ C {lab_pin.sym} 1520 510 0 0 {name=l59 lab=D}
 C {lab_pin.sym} 1480 540 0 0 {name=l60 lab=enb}
 C {lab_pin.sym} 1520 570 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1520 540 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 540 0 0 {name=MPD l=0.3u w=864u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {vbp diode, 96 units of 9u/0.3u (I_u = I_ref x 96 / 96): one device whose mismatch scales with its area} 1740 590 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 540 0 0 {name=MPD l=0.3u w=837u ng=93 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vbp diode, 93 units of 9u/0.3u, with MPDX 96 while inj_en = 0 (I_u = I_ref x 96 / 96): one device whose mismatch scales with its area} 1740 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 510 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 1780 540 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 1820 570 0 0 {name=l65 lab=vbp}
@@ -172,9 +173,9 @@ C {lab_pin.sym} 1180 880 0 0 {name=l96 lab=vbp}
 C {lab_pin.sym} 1220 910 0 0 {name=l97 lab=db}
 C {lab_pin.sym} 1220 880 0 0 {name=l98 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 880 0 0 {name=MWB l=0.13u w=300u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {base switch, always on (gate VSS): the same drop as every code switch (switch W = half the source W at L = 0.13u: under 15 % of the top-code drop)} 1440 930 0 0 0 0.15 0.15 {}
+T {base switch, on while en = 1 (gate enb; off in sleep, so no source leaks into the clamped vring): the same drop as every code switch (switch W = half the source W at L = 0.13u: under 15 % of the top-code drop)} 1440 930 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 850 0 0 {name=l99 lab=db}
-C {lab_pin.sym} 1480 880 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 1480 880 0 0 {name=l100 lab=enb}
 C {lab_pin.sym} 1520 910 0 0 {name=l101 lab=vring}
 C {lab_pin.sym} 1520 880 0 0 {name=l102 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1220 0 0 {name=MS0 l=0.3u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -190,16 +191,16 @@ C {lab_pin.sym} 280 1220 0 0 {name=l108 lab=b0}
 C {lab_pin.sym} 320 1250 0 0 {name=l109 lab=vring}
 C {lab_pin.sym} 320 1220 0 0 {name=l110 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1220 0 0 {name=MPI0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {c0 inverter, minimum} 540 1270 0 0 0 0.15 0.15 {}
+T {c0 gate b = NAND(c0, en), minimum: en = 0 turns its switch off (sleep leakage, R18)} 540 1270 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 1190 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 580 1220 0 0 {name=l112 lab=c0}
 C {lab_pin.sym} 620 1250 0 0 {name=l113 lab=b0}
 C {lab_pin.sym} 620 1220 0 0 {name=l114 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1220 0 0 {name=MNI0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c0 inverter NMOS} 840 1270 0 0 0 0.15 0.15 {}
+T {c0 gate NMOS (NAND with en)} 840 1270 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1190 0 0 {name=l115 lab=b0}
 C {lab_pin.sym} 880 1220 0 0 {name=l116 lab=c0}
-C {lab_pin.sym} 920 1250 0 0 {name=l117 lab=VSS}
+C {lab_pin.sym} 920 1250 0 0 {name=l117 lab=sb0}
 C {lab_pin.sym} 920 1220 0 0 {name=l118 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1220 0 0 {name=MS1 l=0.3u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c1 source, 2 units} 1140 1270 0 0 0 0.15 0.15 {}
@@ -214,16 +215,16 @@ C {lab_pin.sym} 1480 1220 0 0 {name=l124 lab=b1}
 C {lab_pin.sym} 1520 1250 0 0 {name=l125 lab=vring}
 C {lab_pin.sym} 1520 1220 0 0 {name=l126 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1220 0 0 {name=MPI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {c1 inverter} 1740 1270 0 0 0 0.15 0.15 {}
+T {c1 gate b = NAND(c1, en) pull-up} 1740 1270 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 1190 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 1780 1220 0 0 {name=l128 lab=c1}
 C {lab_pin.sym} 1820 1250 0 0 {name=l129 lab=b1}
 C {lab_pin.sym} 1820 1220 0 0 {name=l130 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1220 0 0 {name=MNI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c1 inverter NMOS} 2040 1270 0 0 0 0.15 0.15 {}
+T {c1 gate NMOS (NAND with en)} 2040 1270 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1190 0 0 {name=l131 lab=b1}
 C {lab_pin.sym} 2080 1220 0 0 {name=l132 lab=c1}
-C {lab_pin.sym} 2120 1250 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 2120 1250 0 0 {name=l133 lab=sb1}
 C {lab_pin.sym} 2120 1220 0 0 {name=l134 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MS2 l=0.3u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c2 source, 4 units} -60 1610 0 0 0 0.15 0.15 {}
@@ -238,16 +239,16 @@ C {lab_pin.sym} 280 1560 0 0 {name=l140 lab=b2}
 C {lab_pin.sym} 320 1590 0 0 {name=l141 lab=vring}
 C {lab_pin.sym} 320 1560 0 0 {name=l142 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1560 0 0 {name=MPI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {c2 inverter} 540 1610 0 0 0 0.15 0.15 {}
+T {c2 gate b = NAND(c2, en) pull-up} 540 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 1530 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 580 1560 0 0 {name=l144 lab=c2}
 C {lab_pin.sym} 620 1590 0 0 {name=l145 lab=b2}
 C {lab_pin.sym} 620 1560 0 0 {name=l146 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1560 0 0 {name=MNI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c2 inverter NMOS} 840 1610 0 0 0 0.15 0.15 {}
+T {c2 gate NMOS (NAND with en)} 840 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1530 0 0 {name=l147 lab=b2}
 C {lab_pin.sym} 880 1560 0 0 {name=l148 lab=c2}
-C {lab_pin.sym} 920 1590 0 0 {name=l149 lab=VSS}
+C {lab_pin.sym} 920 1590 0 0 {name=l149 lab=sb2}
 C {lab_pin.sym} 920 1560 0 0 {name=l150 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1560 0 0 {name=MS3 l=0.3u w=72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c3 source, 8 units} 1140 1610 0 0 0 0.15 0.15 {}
@@ -262,16 +263,16 @@ C {lab_pin.sym} 1480 1560 0 0 {name=l156 lab=b3}
 C {lab_pin.sym} 1520 1590 0 0 {name=l157 lab=vring}
 C {lab_pin.sym} 1520 1560 0 0 {name=l158 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1560 0 0 {name=MPI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {c3 inverter} 1740 1610 0 0 0 0.15 0.15 {}
+T {c3 gate b = NAND(c3, en) pull-up} 1740 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 1530 0 0 {name=l159 lab=VDD}
 C {lab_pin.sym} 1780 1560 0 0 {name=l160 lab=c3}
 C {lab_pin.sym} 1820 1590 0 0 {name=l161 lab=b3}
 C {lab_pin.sym} 1820 1560 0 0 {name=l162 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1560 0 0 {name=MNI3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c3 inverter NMOS} 2040 1610 0 0 0 0.15 0.15 {}
+T {c3 gate NMOS (NAND with en)} 2040 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1530 0 0 {name=l163 lab=b3}
 C {lab_pin.sym} 2080 1560 0 0 {name=l164 lab=c3}
-C {lab_pin.sym} 2120 1590 0 0 {name=l165 lab=VSS}
+C {lab_pin.sym} 2120 1590 0 0 {name=l165 lab=sb3}
 C {lab_pin.sym} 2120 1560 0 0 {name=l166 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MS4 l=0.3u w=144u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c4 source, 16 units} -60 1950 0 0 0 0.15 0.15 {}
@@ -286,16 +287,16 @@ C {lab_pin.sym} 280 1900 0 0 {name=l172 lab=b4}
 C {lab_pin.sym} 320 1930 0 0 {name=l173 lab=vring}
 C {lab_pin.sym} 320 1900 0 0 {name=l174 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1900 0 0 {name=MPI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {c4 inverter} 540 1950 0 0 0 0.15 0.15 {}
+T {c4 gate b = NAND(c4, en) pull-up} 540 1950 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 1870 0 0 {name=l175 lab=VDD}
 C {lab_pin.sym} 580 1900 0 0 {name=l176 lab=c4}
 C {lab_pin.sym} 620 1930 0 0 {name=l177 lab=b4}
 C {lab_pin.sym} 620 1900 0 0 {name=l178 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MNI4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c4 inverter NMOS} 840 1950 0 0 0 0.15 0.15 {}
+T {c4 gate NMOS (NAND with en)} 840 1950 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1870 0 0 {name=l179 lab=b4}
 C {lab_pin.sym} 880 1900 0 0 {name=l180 lab=c4}
-C {lab_pin.sym} 920 1930 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 920 1930 0 0 {name=l181 lab=sb4}
 C {lab_pin.sym} 920 1900 0 0 {name=l182 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MS5 l=0.3u w=288u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c5 source: one coarse unit of 32 units (coarse bits are 1, 2 and 4 separate instances of it: each carries its own dl draw)} 1140 1950 0 0 0 0.15 0.15 {}
@@ -310,16 +311,16 @@ C {lab_pin.sym} 1480 1900 0 0 {name=l188 lab=b5}
 C {lab_pin.sym} 1520 1930 0 0 {name=l189 lab=vring}
 C {lab_pin.sym} 1520 1900 0 0 {name=l190 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1900 0 0 {name=MPI5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {c5 inverter 1u/0.5u: the 128u switch gate (about 0.2 pF) within 1 ns} 1740 1950 0 0 0 0.15 0.15 {}
+T {c5 gate b = NAND(c5, en), 1u/0.5u: the 128u switch gate (about 0.2 pF) within 1 ns} 1740 1950 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 1870 0 0 {name=l191 lab=VDD}
 C {lab_pin.sym} 1780 1900 0 0 {name=l192 lab=c5}
 C {lab_pin.sym} 1820 1930 0 0 {name=l193 lab=b5}
 C {lab_pin.sym} 1820 1900 0 0 {name=l194 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1900 0 0 {name=MNI5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c5 inverter NMOS} 2040 1950 0 0 0 0.15 0.15 {}
+T {c5 gate NMOS (NAND with en)} 2040 1950 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1870 0 0 {name=l195 lab=b5}
 C {lab_pin.sym} 2080 1900 0 0 {name=l196 lab=c5}
-C {lab_pin.sym} 2120 1930 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 2120 1930 0 0 {name=l197 lab=sb5}
 C {lab_pin.sym} 2120 1900 0 0 {name=l198 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=MS6A l=0.3u w=288u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c6 source, first coarse unit} -60 2290 0 0 0 0.15 0.15 {}
@@ -340,16 +341,16 @@ C {lab_pin.sym} 580 2240 0 0 {name=l208 lab=b6}
 C {lab_pin.sym} 620 2270 0 0 {name=l209 lab=vring}
 C {lab_pin.sym} 620 2240 0 0 {name=l210 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2240 0 0 {name=MPI6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {c6 inverter 2u/1u} 840 2290 0 0 0 0.15 0.15 {}
+T {c6 gate b = NAND(c6, en), 2u/1u} 840 2290 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 2210 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 880 2240 0 0 {name=l212 lab=c6}
 C {lab_pin.sym} 920 2270 0 0 {name=l213 lab=b6}
 C {lab_pin.sym} 920 2240 0 0 {name=l214 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2240 0 0 {name=MNI6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c6 inverter NMOS} 1140 2290 0 0 0 0.15 0.15 {}
+T {c6 gate NMOS (NAND with en)} 1140 2290 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2210 0 0 {name=l215 lab=b6}
 C {lab_pin.sym} 1180 2240 0 0 {name=l216 lab=c6}
-C {lab_pin.sym} 1220 2270 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 1220 2270 0 0 {name=l217 lab=sb6}
 C {lab_pin.sym} 1220 2240 0 0 {name=l218 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2580 0 0 {name=MS7A l=0.3u w=288u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {c7 source, coarse unit 1 of 4} -60 2630 0 0 0 0.15 0.15 {}
@@ -382,16 +383,16 @@ C {lab_pin.sym} 1180 2580 0 0 {name=l236 lab=b7}
 C {lab_pin.sym} 1220 2610 0 0 {name=l237 lab=vring}
 C {lab_pin.sym} 1220 2580 0 0 {name=l238 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2580 0 0 {name=MPI7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {c7 inverter 4u/2u: the 512u switch gate (about 0.8 pF) within 1 ns} 1440 2630 0 0 0 0.15 0.15 {}
+T {c7 gate b = NAND(c7, en), 4u/2u: the 512u switch gate (about 0.8 pF) within 1 ns} 1440 2630 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 2550 0 0 {name=l239 lab=VDD}
 C {lab_pin.sym} 1480 2580 0 0 {name=l240 lab=c7}
 C {lab_pin.sym} 1520 2610 0 0 {name=l241 lab=b7}
 C {lab_pin.sym} 1520 2580 0 0 {name=l242 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2580 0 0 {name=MNI7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c7 inverter NMOS} 1740 2630 0 0 0 0.15 0.15 {}
+T {c7 gate NMOS (NAND with en)} 1740 2630 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 2550 0 0 {name=l243 lab=b7}
 C {lab_pin.sym} 1780 2580 0 0 {name=l244 lab=c7}
-C {lab_pin.sym} 1820 2610 0 0 {name=l245 lab=VSS}
+C {lab_pin.sym} 1820 2610 0 0 {name=l245 lab=sb7}
 C {lab_pin.sym} 1820 2580 0 0 {name=l246 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2920 0 0 {name=MSF0 l=0.3u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {f0 source, u/16 (width-scaled at the same L; fine need only be monotonic)} -60 2970 0 0 0 0.15 0.15 {}
@@ -406,16 +407,16 @@ C {lab_pin.sym} 280 2920 0 0 {name=l252 lab=g0}
 C {lab_pin.sym} 320 2950 0 0 {name=l253 lab=vring}
 C {lab_pin.sym} 320 2920 0 0 {name=l254 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2920 0 0 {name=MPJ0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {f0 inverter, minimum} 540 2970 0 0 0 0.15 0.15 {}
+T {f0 gate b = NAND(f0, en), minimum: en = 0 turns its switch off (sleep leakage, R18)} 540 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 2890 0 0 {name=l255 lab=VDD}
 C {lab_pin.sym} 580 2920 0 0 {name=l256 lab=f0}
 C {lab_pin.sym} 620 2950 0 0 {name=l257 lab=g0}
 C {lab_pin.sym} 620 2920 0 0 {name=l258 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2920 0 0 {name=MNJ0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f0 inverter NMOS} 840 2970 0 0 0 0.15 0.15 {}
+T {f0 gate NMOS (NAND with en)} 840 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 2890 0 0 {name=l259 lab=g0}
 C {lab_pin.sym} 880 2920 0 0 {name=l260 lab=f0}
-C {lab_pin.sym} 920 2950 0 0 {name=l261 lab=VSS}
+C {lab_pin.sym} 920 2950 0 0 {name=l261 lab=sg0}
 C {lab_pin.sym} 920 2920 0 0 {name=l262 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2920 0 0 {name=MSF1 l=0.3u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {f1 source, u/8} 1140 2970 0 0 0 0.15 0.15 {}
@@ -430,16 +431,16 @@ C {lab_pin.sym} 1480 2920 0 0 {name=l268 lab=g1}
 C {lab_pin.sym} 1520 2950 0 0 {name=l269 lab=vring}
 C {lab_pin.sym} 1520 2920 0 0 {name=l270 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2920 0 0 {name=MPJ1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {f1 inverter} 1740 2970 0 0 0 0.15 0.15 {}
+T {f1 gate b = NAND(f1, en) pull-up} 1740 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 2890 0 0 {name=l271 lab=VDD}
 C {lab_pin.sym} 1780 2920 0 0 {name=l272 lab=f1}
 C {lab_pin.sym} 1820 2950 0 0 {name=l273 lab=g1}
 C {lab_pin.sym} 1820 2920 0 0 {name=l274 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2920 0 0 {name=MNJ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f1 inverter NMOS} 2040 2970 0 0 0 0.15 0.15 {}
+T {f1 gate NMOS (NAND with en)} 2040 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 2890 0 0 {name=l275 lab=g1}
 C {lab_pin.sym} 2080 2920 0 0 {name=l276 lab=f1}
-C {lab_pin.sym} 2120 2950 0 0 {name=l277 lab=VSS}
+C {lab_pin.sym} 2120 2950 0 0 {name=l277 lab=sg1}
 C {lab_pin.sym} 2120 2920 0 0 {name=l278 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MSF2 l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {f2 source, u/4} -60 3310 0 0 0 0.15 0.15 {}
@@ -454,16 +455,16 @@ C {lab_pin.sym} 280 3260 0 0 {name=l284 lab=g2}
 C {lab_pin.sym} 320 3290 0 0 {name=l285 lab=vring}
 C {lab_pin.sym} 320 3260 0 0 {name=l286 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3260 0 0 {name=MPJ2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {f2 inverter} 540 3310 0 0 0 0.15 0.15 {}
+T {f2 gate b = NAND(f2, en) pull-up} 540 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 3230 0 0 {name=l287 lab=VDD}
 C {lab_pin.sym} 580 3260 0 0 {name=l288 lab=f2}
 C {lab_pin.sym} 620 3290 0 0 {name=l289 lab=g2}
 C {lab_pin.sym} 620 3260 0 0 {name=l290 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3260 0 0 {name=MNJ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f2 inverter NMOS} 840 3310 0 0 0 0.15 0.15 {}
+T {f2 gate NMOS (NAND with en)} 840 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 3230 0 0 {name=l291 lab=g2}
 C {lab_pin.sym} 880 3260 0 0 {name=l292 lab=f2}
-C {lab_pin.sym} 920 3290 0 0 {name=l293 lab=VSS}
+C {lab_pin.sym} 920 3290 0 0 {name=l293 lab=sg2}
 C {lab_pin.sym} 920 3260 0 0 {name=l294 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3260 0 0 {name=MSF3 l=0.3u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {f3 source, u/2} 1140 3310 0 0 0 0.15 0.15 {}
@@ -478,16 +479,16 @@ C {lab_pin.sym} 1480 3260 0 0 {name=l300 lab=g3}
 C {lab_pin.sym} 1520 3290 0 0 {name=l301 lab=vring}
 C {lab_pin.sym} 1520 3260 0 0 {name=l302 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3260 0 0 {name=MPJ3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {f3 inverter} 1740 3310 0 0 0 0.15 0.15 {}
+T {f3 gate b = NAND(f3, en) pull-up} 1740 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 3230 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 1780 3260 0 0 {name=l304 lab=f3}
 C {lab_pin.sym} 1820 3290 0 0 {name=l305 lab=g3}
 C {lab_pin.sym} 1820 3260 0 0 {name=l306 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3260 0 0 {name=MNJ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f3 inverter NMOS} 2040 3310 0 0 0 0.15 0.15 {}
+T {f3 gate NMOS (NAND with en)} 2040 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 3230 0 0 {name=l307 lab=g3}
 C {lab_pin.sym} 2080 3260 0 0 {name=l308 lab=f3}
-C {lab_pin.sym} 2120 3290 0 0 {name=l309 lab=VSS}
+C {lab_pin.sym} 2120 3290 0 0 {name=l309 lab=sg3}
 C {lab_pin.sym} 2120 3260 0 0 {name=l310 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MSF4 l=0.3u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {f4 source, u} -60 3650 0 0 0 0.15 0.15 {}
@@ -502,14 +503,182 @@ C {lab_pin.sym} 280 3600 0 0 {name=l316 lab=g4}
 C {lab_pin.sym} 320 3630 0 0 {name=l317 lab=vring}
 C {lab_pin.sym} 320 3600 0 0 {name=l318 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3600 0 0 {name=MPJ4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {f4 inverter} 540 3650 0 0 0 0.15 0.15 {}
+T {f4 gate b = NAND(f4, en) pull-up} 540 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 3570 0 0 {name=l319 lab=VDD}
 C {lab_pin.sym} 580 3600 0 0 {name=l320 lab=f4}
 C {lab_pin.sym} 620 3630 0 0 {name=l321 lab=g4}
 C {lab_pin.sym} 620 3600 0 0 {name=l322 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNJ4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f4 inverter NMOS} 840 3650 0 0 0 0.15 0.15 {}
+T {f4 gate NMOS (NAND with en)} 840 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 3570 0 0 {name=l323 lab=g4}
 C {lab_pin.sym} 880 3600 0 0 {name=l324 lab=f4}
-C {lab_pin.sym} 920 3630 0 0 {name=l325 lab=VSS}
+C {lab_pin.sym} 920 3630 0 0 {name=l325 lab=sg4}
 C {lab_pin.sym} 920 3600 0 0 {name=l326 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3940 0 0 {name=MPDX l=0.3u w=27u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vbp diode, 3 more units, in the diode only while inj_en = 0. inj_en = 1 takes them out: the 93 left carry the same 2 mA, so every source gives 96/93 = 3.2 % more current and the ring runs about 1.3 to 2 % faster than the code the search found (pre-shift). The single-stage injection pulls the ring mostly by holding ph_r[0] low over its rising edge (delay up to about 90 deg a pulse; it can advance by 5 deg at most), so the ring under injection is set faster than the reference and the pulses delay it: the pull range is centred on the searched code} -60 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3910 0 0 {name=l327 lab=vdx}
+C {lab_pin.sym} -20 3940 0 0 {name=l328 lab=vbp}
+C {lab_pin.sym} 20 3970 0 0 {name=l329 lab=vbp}
+C {lab_pin.sym} 20 3940 0 0 {name=l330 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3940 0 0 {name=MPDS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pre-shift switch 8u, on while inj_en = 0 (Vsg = VDD): about 10 mV at the three units' 60 uA, so MPDX is a diode unit within 0.3 %} 240 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 3910 0 0 {name=l331 lab=VDD}
+C {lab_pin.sym} 280 3940 0 0 {name=l332 lab=inj_en}
+C {lab_pin.sym} 320 3970 0 0 {name=l333 lab=vdx}
+C {lab_pin.sym} 320 3940 0 0 {name=l334 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=MPE0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {c0 gate: en pull-up, so en = 0 turns the c0 switch off} -60 4350 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 4270 0 0 {name=l1001 lab=VDD}
+C {lab_pin.sym} -20 4300 0 0 {name=l1002 lab=en}
+C {lab_pin.sym} 20 4330 0 0 {name=l1003 lab=b0}
+C {lab_pin.sym} 20 4300 0 0 {name=l1004 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4300 0 0 {name=MNE0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c0 gate: en in series, as wide as the c0 NMOS} 240 4350 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 4270 0 0 {name=l1005 lab=sb0}
+C {lab_pin.sym} 280 4300 0 0 {name=l1006 lab=en}
+C {lab_pin.sym} 320 4330 0 0 {name=l1007 lab=VSS}
+C {lab_pin.sym} 320 4300 0 0 {name=l1008 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4300 0 0 {name=MPE1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {c1 gate: en pull-up, so en = 0 turns the c1 switch off} 540 4350 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 4270 0 0 {name=l1009 lab=VDD}
+C {lab_pin.sym} 580 4300 0 0 {name=l1010 lab=en}
+C {lab_pin.sym} 620 4330 0 0 {name=l1011 lab=b1}
+C {lab_pin.sym} 620 4300 0 0 {name=l1012 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4300 0 0 {name=MNE1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c1 gate: en in series, as wide as the c1 NMOS} 840 4350 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 4270 0 0 {name=l1013 lab=sb1}
+C {lab_pin.sym} 880 4300 0 0 {name=l1014 lab=en}
+C {lab_pin.sym} 920 4330 0 0 {name=l1015 lab=VSS}
+C {lab_pin.sym} 920 4300 0 0 {name=l1016 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4300 0 0 {name=MPE2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {c2 gate: en pull-up, so en = 0 turns the c2 switch off} 1140 4350 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 4270 0 0 {name=l1017 lab=VDD}
+C {lab_pin.sym} 1180 4300 0 0 {name=l1018 lab=en}
+C {lab_pin.sym} 1220 4330 0 0 {name=l1019 lab=b2}
+C {lab_pin.sym} 1220 4300 0 0 {name=l1020 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4300 0 0 {name=MNE2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c2 gate: en in series, as wide as the c2 NMOS} 1440 4350 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 4270 0 0 {name=l1021 lab=sb2}
+C {lab_pin.sym} 1480 4300 0 0 {name=l1022 lab=en}
+C {lab_pin.sym} 1520 4330 0 0 {name=l1023 lab=VSS}
+C {lab_pin.sym} 1520 4300 0 0 {name=l1024 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4300 0 0 {name=MPE3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {c3 gate: en pull-up, so en = 0 turns the c3 switch off} 1740 4350 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 4270 0 0 {name=l1025 lab=VDD}
+C {lab_pin.sym} 1780 4300 0 0 {name=l1026 lab=en}
+C {lab_pin.sym} 1820 4330 0 0 {name=l1027 lab=b3}
+C {lab_pin.sym} 1820 4300 0 0 {name=l1028 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4300 0 0 {name=MNE3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c3 gate: en in series, as wide as the c3 NMOS} 2040 4350 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 4270 0 0 {name=l1029 lab=sb3}
+C {lab_pin.sym} 2080 4300 0 0 {name=l1030 lab=en}
+C {lab_pin.sym} 2120 4330 0 0 {name=l1031 lab=VSS}
+C {lab_pin.sym} 2120 4300 0 0 {name=l1032 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4640 0 0 {name=MPE4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {c4 gate: en pull-up, so en = 0 turns the c4 switch off} -60 4690 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 4610 0 0 {name=l1033 lab=VDD}
+C {lab_pin.sym} -20 4640 0 0 {name=l1034 lab=en}
+C {lab_pin.sym} 20 4670 0 0 {name=l1035 lab=b4}
+C {lab_pin.sym} 20 4640 0 0 {name=l1036 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4640 0 0 {name=MNE4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c4 gate: en in series, as wide as the c4 NMOS} 240 4690 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 4610 0 0 {name=l1037 lab=sb4}
+C {lab_pin.sym} 280 4640 0 0 {name=l1038 lab=en}
+C {lab_pin.sym} 320 4670 0 0 {name=l1039 lab=VSS}
+C {lab_pin.sym} 320 4640 0 0 {name=l1040 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4640 0 0 {name=MPE5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {c5 gate: en pull-up, so en = 0 turns the c5 switch off} 540 4690 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 4610 0 0 {name=l1041 lab=VDD}
+C {lab_pin.sym} 580 4640 0 0 {name=l1042 lab=en}
+C {lab_pin.sym} 620 4670 0 0 {name=l1043 lab=b5}
+C {lab_pin.sym} 620 4640 0 0 {name=l1044 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4640 0 0 {name=MNE5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c5 gate: en in series, as wide as the c5 NMOS} 840 4690 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 4610 0 0 {name=l1045 lab=sb5}
+C {lab_pin.sym} 880 4640 0 0 {name=l1046 lab=en}
+C {lab_pin.sym} 920 4670 0 0 {name=l1047 lab=VSS}
+C {lab_pin.sym} 920 4640 0 0 {name=l1048 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4640 0 0 {name=MPE6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {c6 gate: en pull-up, so en = 0 turns the c6 switch off} 1140 4690 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 4610 0 0 {name=l1049 lab=VDD}
+C {lab_pin.sym} 1180 4640 0 0 {name=l1050 lab=en}
+C {lab_pin.sym} 1220 4670 0 0 {name=l1051 lab=b6}
+C {lab_pin.sym} 1220 4640 0 0 {name=l1052 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4640 0 0 {name=MNE6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c6 gate: en in series, as wide as the c6 NMOS} 1440 4690 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 4610 0 0 {name=l1053 lab=sb6}
+C {lab_pin.sym} 1480 4640 0 0 {name=l1054 lab=en}
+C {lab_pin.sym} 1520 4670 0 0 {name=l1055 lab=VSS}
+C {lab_pin.sym} 1520 4640 0 0 {name=l1056 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4640 0 0 {name=MPE7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {c7 gate: en pull-up, so en = 0 turns the c7 switch off} 1740 4690 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 4610 0 0 {name=l1057 lab=VDD}
+C {lab_pin.sym} 1780 4640 0 0 {name=l1058 lab=en}
+C {lab_pin.sym} 1820 4670 0 0 {name=l1059 lab=b7}
+C {lab_pin.sym} 1820 4640 0 0 {name=l1060 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4640 0 0 {name=MNE7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c7 gate: en in series, as wide as the c7 NMOS} 2040 4690 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 4610 0 0 {name=l1061 lab=sb7}
+C {lab_pin.sym} 2080 4640 0 0 {name=l1062 lab=en}
+C {lab_pin.sym} 2120 4670 0 0 {name=l1063 lab=VSS}
+C {lab_pin.sym} 2120 4640 0 0 {name=l1064 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4980 0 0 {name=MPK0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {f0 gate: en pull-up, so en = 0 turns the f0 switch off} -60 5030 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 4950 0 0 {name=l1065 lab=VDD}
+C {lab_pin.sym} -20 4980 0 0 {name=l1066 lab=en}
+C {lab_pin.sym} 20 5010 0 0 {name=l1067 lab=g0}
+C {lab_pin.sym} 20 4980 0 0 {name=l1068 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4980 0 0 {name=MNK0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f0 gate: en in series, as wide as the f0 NMOS} 240 5030 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 4950 0 0 {name=l1069 lab=sg0}
+C {lab_pin.sym} 280 4980 0 0 {name=l1070 lab=en}
+C {lab_pin.sym} 320 5010 0 0 {name=l1071 lab=VSS}
+C {lab_pin.sym} 320 4980 0 0 {name=l1072 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4980 0 0 {name=MPK1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {f1 gate: en pull-up, so en = 0 turns the f1 switch off} 540 5030 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 4950 0 0 {name=l1073 lab=VDD}
+C {lab_pin.sym} 580 4980 0 0 {name=l1074 lab=en}
+C {lab_pin.sym} 620 5010 0 0 {name=l1075 lab=g1}
+C {lab_pin.sym} 620 4980 0 0 {name=l1076 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4980 0 0 {name=MNK1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f1 gate: en in series, as wide as the f1 NMOS} 840 5030 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 4950 0 0 {name=l1077 lab=sg1}
+C {lab_pin.sym} 880 4980 0 0 {name=l1078 lab=en}
+C {lab_pin.sym} 920 5010 0 0 {name=l1079 lab=VSS}
+C {lab_pin.sym} 920 4980 0 0 {name=l1080 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4980 0 0 {name=MPK2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {f2 gate: en pull-up, so en = 0 turns the f2 switch off} 1140 5030 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 4950 0 0 {name=l1081 lab=VDD}
+C {lab_pin.sym} 1180 4980 0 0 {name=l1082 lab=en}
+C {lab_pin.sym} 1220 5010 0 0 {name=l1083 lab=g2}
+C {lab_pin.sym} 1220 4980 0 0 {name=l1084 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4980 0 0 {name=MNK2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f2 gate: en in series, as wide as the f2 NMOS} 1440 5030 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 4950 0 0 {name=l1085 lab=sg2}
+C {lab_pin.sym} 1480 4980 0 0 {name=l1086 lab=en}
+C {lab_pin.sym} 1520 5010 0 0 {name=l1087 lab=VSS}
+C {lab_pin.sym} 1520 4980 0 0 {name=l1088 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4980 0 0 {name=MPK3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {f3 gate: en pull-up, so en = 0 turns the f3 switch off} 1740 5030 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 4950 0 0 {name=l1089 lab=VDD}
+C {lab_pin.sym} 1780 4980 0 0 {name=l1090 lab=en}
+C {lab_pin.sym} 1820 5010 0 0 {name=l1091 lab=g3}
+C {lab_pin.sym} 1820 4980 0 0 {name=l1092 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4980 0 0 {name=MNK3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f3 gate: en in series, as wide as the f3 NMOS} 2040 5030 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 4950 0 0 {name=l1093 lab=sg3}
+C {lab_pin.sym} 2080 4980 0 0 {name=l1094 lab=en}
+C {lab_pin.sym} 2120 5010 0 0 {name=l1095 lab=VSS}
+C {lab_pin.sym} 2120 4980 0 0 {name=l1096 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5320 0 0 {name=MPK4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {f4 gate: en pull-up, so en = 0 turns the f4 switch off} -60 5370 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 5290 0 0 {name=l1097 lab=VDD}
+C {lab_pin.sym} -20 5320 0 0 {name=l1098 lab=en}
+C {lab_pin.sym} 20 5350 0 0 {name=l1099 lab=g4}
+C {lab_pin.sym} 20 5320 0 0 {name=l1100 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5320 0 0 {name=MNK4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f4 gate: en in series, as wide as the f4 NMOS} 240 5370 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 5290 0 0 {name=l1101 lab=sg4}
+C {lab_pin.sym} 280 5320 0 0 {name=l1102 lab=en}
+C {lab_pin.sym} 320 5350 0 0 {name=l1103 lab=VSS}
+C {lab_pin.sym} 320 5320 0 0 {name=l1104 lab=VSS}
