@@ -388,32 +388,26 @@ C {lab_pin.sym} 1520 2890 0 0 {name=l245 lab=g1}
 C {lab_pin.sym} 1480 2920 0 0 {name=l246 lab=geb}
 C {lab_pin.sym} 1520 2950 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 1520 2920 0 0 {name=l248 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MPD1 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3260 0 0 {name=MPD1 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {replica delay on vring: d1 = not g1 through three inverters of the ring stage P/N ratio (d2, d3, d1) whose delay follows vring like the ring stage delay; the pulse (g1 and d1, with the NAND and driver edges) lasts about half a carrier period at every corner. With one inverter the overlap of g1 and d1 was a runt: inj_p peaked at 0.65 V of 0.87 V as a 200 ps triangle and pulled the ring by under 40 deg (ring_lock at tt, R21); the injection pulls by holding ph_r[0] low over its rising edge, so a long flat pulse is what it needs} -60 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3230 0 0 {name=l249 lab=vring}
 C {lab_pin.sym} -20 3260 0 0 {name=l250 lab=d3}
 C {lab_pin.sym} 20 3290 0 0 {name=l251 lab=d1}
 C {lab_pin.sym} 20 3260 0 0 {name=l252 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=MND1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {d1 NMOS} 240 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=MND1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {d1 NMOS (replica inverters 5.2u/4u: at fan-out one they set the pulse to 182 to 191 ps at tt, ss -40 C and ff -40 C with vring at its 3.5 GHz level; 2.6u/2u gave 240 ps)} 240 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 3230 0 0 {name=l253 lab=d1}
 C {lab_pin.sym} 280 3260 0 0 {name=l254 lab=d3}
 C {lab_pin.sym} 320 3290 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 320 3260 0 0 {name=l256 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3260 0 0 {name=MCD1 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gate load on d1 (about 4 fF, a ring node's load per um of its NMOS times 1.3u): sets the replica delay, so the pulse is about T/4 wide} 540 3310 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 3230 0 0 {name=l257 lab=VSS}
-C {lab_pin.sym} 580 3260 0 0 {name=l258 lab=d1}
-C {lab_pin.sym} 620 3290 0 0 {name=l259 lab=VSS}
-C {lab_pin.sym} 620 3260 0 0 {name=l260 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3260 0 0 {name=MPPA l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3260 0 0 {name=MPPA l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pb = NAND(g1, d1) on vring: low for the pulse} 1740 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 3230 0 0 {name=l273 lab=vring}
 C {lab_pin.sym} 1780 3260 0 0 {name=l274 lab=g1}
 C {lab_pin.sym} 1820 3290 0 0 {name=l275 lab=pb}
 C {lab_pin.sym} 1820 3260 0 0 {name=l276 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3260 0 0 {name=MPPB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NAND pull-up on d1} 2040 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3260 0 0 {name=MPPB l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND pull-up on d1, 8u: pb rises fast at the pulse's end (4u left a slow tail on inj_p)} 2040 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 3230 0 0 {name=l277 lab=vring}
 C {lab_pin.sym} 2080 3260 0 0 {name=l278 lab=d1}
 C {lab_pin.sym} 2120 3290 0 0 {name=l279 lab=pb}
@@ -532,25 +526,25 @@ C {lab_pin.sym} 1820 4250 0 0 {name=l525 lab=sh}
 C {lab_pin.sym} 1780 4280 0 0 {name=l526 lab=qh}
 C {lab_pin.sym} 1820 4310 0 0 {name=l527 lab=VSS}
 C {lab_pin.sym} 1820 4280 0 0 {name=l528 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 3260 0 0 {name=MPD2 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 3260 0 0 {name=MPD2 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {replica inverter 2 of 3 (g1 to d2), as d1: fan-out one} 2940 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 3230 0 0 {name=l2001 lab=vring}
 C {lab_pin.sym} 2980 3260 0 0 {name=l2002 lab=g1}
 C {lab_pin.sym} 3020 3290 0 0 {name=l2003 lab=d2}
 C {lab_pin.sym} 3020 3260 0 0 {name=l2004 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3260 0 0 {name=MND2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3260 0 0 {name=MND2 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica inverter 2 NMOS} 3240 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3320 3230 0 0 {name=l2005 lab=d2}
 C {lab_pin.sym} 3280 3260 0 0 {name=l2006 lab=g1}
 C {lab_pin.sym} 3320 3290 0 0 {name=l2007 lab=VSS}
 C {lab_pin.sym} 3320 3260 0 0 {name=l2008 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 3260 0 0 {name=MPD3 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 3260 0 0 {name=MPD3 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {replica inverter 3 of 3 (d2 to d3), as d1: fan-out one} 3540 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3620 3230 0 0 {name=l2009 lab=vring}
 C {lab_pin.sym} 3580 3260 0 0 {name=l2010 lab=d2}
 C {lab_pin.sym} 3620 3290 0 0 {name=l2011 lab=d3}
 C {lab_pin.sym} 3620 3260 0 0 {name=l2012 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 3260 0 0 {name=MND3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 3260 0 0 {name=MND3 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica inverter 3 NMOS} 3840 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3920 3230 0 0 {name=l2013 lab=d3}
 C {lab_pin.sym} 3880 3260 0 0 {name=l2014 lab=d2}
