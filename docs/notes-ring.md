@@ -190,3 +190,44 @@ ring_lock at slow_cold (final ring before R17): not locked at -2, 0 or +2 %; inj
 at e = 0 0.33 deg (but the ring was drifting 10.9 deg a period); ring and bank 5.47 mW, injgen
 0.03 mW at ss, 1.08 V, -40 C. ring_sleep at fast (ff, 1.32 V, 85 C, code 255): ring and bank
 6.6 uA, injgen under 0.1 uA.
+
+## Second round (lock first)
+
+R21. **Single-stage injection pulls one way: it delays ph_r[0]'s rising edge, it hardly advances.**
+Phase response to single pulses (probe: the ring and bank with ideal 110 ps pulses on inj_p/inj_n,
+16 pulses at spread phases): with the 3u/4u switches the largest advance was 5.6 deg and the
+largest delay 16 deg at tt (pw 70 ps; 31 deg with pw 110 ps, 40 deg with pw 160 ps), so the ring
+could be pulled by +0.2 / -0.6 % at most: the first round's no-lock (R16). Cause: a pulse that
+forces outp low / outn high delays a rising edge by holding the node (bounded by the pulse width and
+the switch's hold against the skew PMOS), but to advance a falling edge it must flip stage 0 against
+its own inputs, which still command the old state (MNA on while ph_r[7] is high): after the pulse
+the stage goes back. Doubling the switch (6u/8u, two fingers) raised the delay side to 90 deg at tt
+and 163 deg at ss, -40 C (no mode change at any pulse phase tried) but the advance stayed under
+6 deg. Fix: (1) switches 6u/8u with shared drains (2.4 % of f at slow, paid by the latch at 6u:
+4.12 GHz at code 255 at slow in the probe); (2) inj_en takes 3 of the 96 diode units out of ring_bank's
+vbp diode: +3.2 % of source current, the ring 1.3 to 2 % faster than the searched code while
+injecting, so each pulse delays the ring by about 2880 x (delta + e) deg and the one-sided pull is
+centred on the searched code. Also the bench: f0 measured 3 ns after the release read 0.4 % off the
+settled ring (slow_cold, first round); now the mean over the last 8 reference periods of a run as
+long as the locked runs (inj_en = 0).
+
+R22. **A one-inverter replica made a runt pulse.** With the switches doubled and their drivers with
+them, pb = NAND(g1, d1) could not fall within the short overlap: inj_p was a 200 ps triangle peaking
+at 0.65 V of 0.87 V, and the ring slipped 3.1 deg a period at e = 0 (ring_lock at tt, code 46,
+first run of this round). Three 2.6u/2u replica inverters with the 6u gate load made it 340 ps, more
+than a carrier period: the ring swallowed a cycle now and then at e = -1 % (same bench, second run).
+Fix: three 5.2u/4u inverters at fan-out one and 8u pull-ups on pb: a flat pulse of 182 to 191 ps at
+tt, ss -40 C and ff -40 C (probe of injgen alone, vring at its 3.5 GHz level).
+
+R23. **A pulse over 230 degrees eats carrier pulses; the first pre-shift asked too much.** With the
+190 ps pulse (three 5.2u/4u replica inverters) and the 3.2 % pre-shift the ring locked at e = -1 %
+at ss, -40 C (drift 0.5 deg a period, phases 42.1 to 46.8 deg apart, wake 36.8 ns) but at e = 0 and
++1 % found 7 carrier pulses in a reference period, and at tt it slipped by 10 to 12 deg a period at
+-1 % with a burst of wrong edges every slip (ring_lock at tt, code 46, and slow_cold, code 112,
+third runs). Cause: where little delay is asked (e = 0, +1 %) the pulse starts before ph_r[0]'s
+falling edge and pulls the high half-period down against the stage (a runt, a lost carrier pulse);
+where much is asked (tt, -1 %, 2880 x (1 % + 1.6 %) = 75 deg) the rounded 55 ps rise of inj_p lets
+ph_r[0] rise first and the switch pulls it back down after (the disturbing part of the phase
+response). Fix: the pulse at about 165 deg (131 to 135 ps; replica inverters d2, d3 10.4u/8u), and
+the pre-shift at 2 units (2.1 % of current, 0.9 to 1.3 % of f), so the delay asked stays within
+about 0 to 66 deg over +/-1 %.
