@@ -526,25 +526,25 @@ C {lab_pin.sym} 1820 4250 0 0 {name=l525 lab=sh}
 C {lab_pin.sym} 1780 4280 0 0 {name=l526 lab=qh}
 C {lab_pin.sym} 1820 4310 0 0 {name=l527 lab=VSS}
 C {lab_pin.sym} 1820 4280 0 0 {name=l528 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 3260 0 0 {name=MPD2 l=0.13u w=10.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica inverter 2 of 3 (g1 to d2), 10.4u/8u (two fingers)} 2940 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 3260 0 0 {name=MPD2 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica inverter 2 of 3 (g1 to d2), 5.2u/4u as d1} 2940 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 3230 0 0 {name=l2001 lab=vring}
 C {lab_pin.sym} 2980 3260 0 0 {name=l2002 lab=g1}
 C {lab_pin.sym} 3020 3290 0 0 {name=l2003 lab=d2}
 C {lab_pin.sym} 3020 3260 0 0 {name=l2004 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3260 0 0 {name=MND2 l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3260 0 0 {name=MND2 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica inverter 2 NMOS} 3240 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3320 3230 0 0 {name=l2005 lab=d2}
 C {lab_pin.sym} 3280 3260 0 0 {name=l2006 lab=g1}
 C {lab_pin.sym} 3320 3290 0 0 {name=l2007 lab=VSS}
 C {lab_pin.sym} 3320 3260 0 0 {name=l2008 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 3260 0 0 {name=MPD3 l=0.13u w=10.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica inverter 3 of 3 (d2 to d3), 10.4u/8u (two fingers)} 3540 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 3260 0 0 {name=MPD3 l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica inverter 3 of 3 (d2 to d3), 5.2u/4u as d1} 3540 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3620 3230 0 0 {name=l2009 lab=vring}
 C {lab_pin.sym} 3580 3260 0 0 {name=l2010 lab=d2}
 C {lab_pin.sym} 3620 3290 0 0 {name=l2011 lab=d3}
 C {lab_pin.sym} 3620 3260 0 0 {name=l2012 lab=vring}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 3260 0 0 {name=MND3 l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 3260 0 0 {name=MND3 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica inverter 3 NMOS} 3840 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3920 3230 0 0 {name=l2013 lab=d3}
 C {lab_pin.sym} 3880 3260 0 0 {name=l2014 lab=d2}

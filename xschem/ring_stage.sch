@@ -37,13 +37,13 @@ C {lab_pin.sym} 920 170 0 0 {name=l13 lab=vring}
 C {lab_pin.sym} 880 200 0 0 {name=l14 lab=skn}
 C {lab_pin.sym} 920 230 0 0 {name=l15 lab=outp}
 C {lab_pin.sym} 920 200 0 0 {name=l16 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPL1 l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPL1 l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cross-coupled PMOS 6u (0.375 x wn): with 3u the common-mode (p = n) mode is stable at low vring (fast_cold 0.7 V, slow 0.8 V); 6u makes it decay on an ideal supply. 8u was needed while the start hold's switches were 3u/4u (they could not hold the ring at code 255, R12, R15); with the 6u/8u switches the hold holds, and 6u pays back the 2.4 % of f at ss, 85 C that the larger switch drains cost (4.12 GHz at code 255 against 3.92 GHz with 8u, single-pulse probe at slow)} 1140 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 170 0 0 {name=l17 lab=vring}
 C {lab_pin.sym} 1180 200 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 1220 230 0 0 {name=l19 lab=outn}
 C {lab_pin.sym} 1220 200 0 0 {name=l20 lab=vring}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPL2 l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPL2 l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {latch twin of MPL1} 1440 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 170 0 0 {name=l21 lab=vring}
 C {lab_pin.sym} 1480 200 0 0 {name=l22 lab=outn}
