@@ -14,7 +14,7 @@
 * Loads: every phr node carries one stage's drains, one NMOS gate, one skew PMOS gate, one NMOS and one
 * PMOS switch drain, 1 fF of estimated wire (in ring_stage); the two dcc_buf inputs are outside.
 * vring is a port: injgen's switch drivers and pulse replica run from it.
-* inj_en (VDD level, from the calibration logic) raises the bank current by 2.1 % while injecting:
+* inj_en (VDD level, from the calibration logic) raises the bank current by 10 % while injecting:
 * the one-stage injection pulls mostly by delaying ph_r[0]'s rising edge, so the ring is set a little
 * faster than the reference and the pulses hold it back (docs/notes-ring.md, R21).
 .subckt ring VDD VSS en run inj_en inj_p inj_n c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4
@@ -24,7 +24,7 @@ xst0 VSS vring phr3 phr7 phr2 phr6 phr0 phr4 ring_stage
 xst1 VSS vring phr4 phr0 phr3 phr7 phr1 phr5 ring_stage
 xst2 VSS vring phr5 phr1 phr4 phr0 phr2 phr6 ring_stage
 xst3 VSS vring phr6 phr2 phr5 phr1 phr3 phr7 ring_stage
-* ring_bank ports: VDD VSS en run c0..c7 f0..f4 vring inj_en (inj_en: the +2.1 % current pre-shift while injecting)
+* ring_bank ports: VDD VSS en run c0..c7 f0..f4 vring inj_en (inj_en: the +10 % current pre-shift while injecting)
 xbank VDD VSS en run c0 c1 c2 c3 c4 c5 c6 c7 f0 f1 f2 f3 f4 vring inj_en ring_bank
 * inj_sw ports: VSS vring inj_p inj_n outp outn. Injection on stage 0; park (start hold) on 1..3.
 xsw0 VSS vring inj_p inj_n phr0 phr4 inj_sw

@@ -118,7 +118,7 @@ C {lab_pin.sym} 1520 510 0 0 {name=l59 lab=D}
 C {lab_pin.sym} 1480 540 0 0 {name=l60 lab=enb}
 C {lab_pin.sym} 1520 570 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1520 540 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 540 0 0 {name=MPD l=0.3u w=810u ng=90 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 540 0 0 {name=MPD l=0.3u w=783u ng=87 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {vbp diode, 94 units of 9u/0.3u, with MPDX 96 while inj_en = 0 (I_u = I_ref x 96 / 96): one device whose mismatch scales with its area} 1740 590 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 510 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 1780 540 0 0 {name=l64 lab=vbp}
@@ -514,14 +514,14 @@ C {lab_pin.sym} 920 3570 0 0 {name=l323 lab=g4}
 C {lab_pin.sym} 880 3600 0 0 {name=l324 lab=f4}
 C {lab_pin.sym} 920 3630 0 0 {name=l325 lab=sg4}
 C {lab_pin.sym} 920 3600 0 0 {name=l326 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3940 0 0 {name=MPDX l=0.3u w=54u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {vbp diode, 2 more units, in the diode only while inj_en = 0. inj_en = 1 takes them out: the 94 left carry the same 2 mA, so every source gives 96/94 = 2.1 % more current and the ring runs about 0.9 to 1.3 % faster than the code the search found (pre-shift; 3 units, 1.3 to 2 %, asked more delay at e = -1 % than the pulse gives at tt, R23). The single-stage injection pulls the ring mostly by holding ph_r[0] low over its rising edge (delay up to about 90 deg a pulse; it can advance by 5 deg at most), so the ring under injection is set faster than the reference and the pulses delay it: the pull range is centred on the searched code} -60 3990 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3940 0 0 {name=MPDX l=0.3u w=81u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vbp diode, 9 more units, in the diode only while inj_en = 0. inj_en = 1 takes them out: the 87 left carry the same 2 mA, so every source gives 96/87 = 10 % more current and the ring runs about 4 to 6 % faster than the code the search found (pre-shift). The single-stage injection pulls the ring only by holding ph_r[0] low over its rising edge (up to about 160 deg a pulse; it cannot advance, R21), and only where the pulse starts after the falling edge (R24): so the ring under injection is set well faster than the reference and every pulse delays it. 3 and 6 units locked only at e = -1 % at ss, -40 C (R24, docs/lock-range.txt)} -60 3990 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3910 0 0 {name=l327 lab=vdx}
 C {lab_pin.sym} -20 3940 0 0 {name=l328 lab=vbp}
 C {lab_pin.sym} 20 3970 0 0 {name=l329 lab=vbp}
 C {lab_pin.sym} 20 3940 0 0 {name=l330 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3940 0 0 {name=MPDS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pre-shift switch 8u, on while inj_en = 0 (Vsg = VDD): about 10 mV at the two units' 40 uA, so MPDX is a diode unit within 0.3 %} 240 3990 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3940 0 0 {name=MPDS l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pre-shift switch 16u, on while inj_en = 0 (Vsg = VDD): a few tens of mV at the nine units' 0.2 mA, so at inj_en = 0 the bank runs about 1 % above the 96-unit design (f0 at code 57, tt: 3.550 against 3.540 GHz with 6 units)} 240 3990 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 3910 0 0 {name=l331 lab=VDD}
 C {lab_pin.sym} 280 3940 0 0 {name=l332 lab=inj_en}
 C {lab_pin.sym} 320 3970 0 0 {name=l333 lab=vdx}

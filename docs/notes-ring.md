@@ -231,3 +231,17 @@ ph_r[0] rise first and the switch pulls it back down after (the disturbing part 
 response). Fix: the pulse at about 165 deg (131 to 135 ps; replica inverters d2, d3 10.4u/8u), and
 the pre-shift at 2 units (2.1 % of current, 0.9 to 1.3 % of f), so the delay asked stays within
 about 0 to 66 deg over +/-1 %.
+
+R24. **The delay a pulse can give has a floor as well as a ceiling: the pre-shift sets the window.**
+With the 190 ps pulse the ring locks only where the delay asked, 2880 x (e + delta) deg, is large
+enough that the pulse starts after ph_r[0]'s falling edge: with less (e = +1 % at tt, e = 0 and +1 %
+at ss, -40 C with delta at 3 units) the pulse starts in the high half-period, pulls it down against
+the stage and a runt or a lost carrier pulse follows on the nodes after stage 0, or the ring slips
+(9.4 deg a period at ss, -40 C, e = 0, in its 45-degree mode). The 6u latch, which holds the high
+half-period, made this worse (attempt 8 against 10); the latch went back to 8u, which costs the 2.4 %
+of f at slow that the 6u/8u switches take (f(255) at slow about 3.92 GHz in the probe, under the
+4.0 GHz budget; the specification's 3.85 GHz is still covered). A current pre-shift gives 0.4 to 0.63
+of its share in f (the ring's f against its current is flatter at ss), so one setting cannot centre
+the window at every corner: 6 units locked -1 and 0 % at tt and -1 % at ss, -40 C (attempt 11).
+Open: a pulse that only holds a node that is already low (the switch gated by the stage's own state)
+would remove the floor; it adds a gate to every ph_r node (equal loads), about 10 % of f.
