@@ -12,7 +12,7 @@ C {ipin.sym} -500 -310 0 0 {name=p4 lab=inj_n}
 C {iopin.sym} -500 -280 0 0 {name=p5 lab=outp}
 C {iopin.sym} -500 -250 0 0 {name=p6 lab=outn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS 6u (two fingers sharing the drain: half the drain junction on outp) to VSS: holds outp low against the skew PMOS while the pulse lasts, so a pulse over ph_r[0]'s rising edge delays it by up to about 90 deg (single-pulse phase response at tt, ss -40 C, ff -40 C); 3u moved it by 16 deg at most. It costs 2.4 % of f at ss, 85 C (paid by the 6u latch)} -60 250 0 0 0 0.15 0.15 {}
+T {NMOS 6u (two fingers sharing the drain: half the drain junction on outp) to VSS: holds outp low against the skew PMOS while the pulse lasts, so a pulse over ph_r[0]'s rising edge delays it by up to 90 deg at tt and 160 deg at ss, -40 C (single 110 ps pulses, probe); 3u moved it by 16 deg at most. It costs 2.4 % of f at ss, 85 C (code 255: 3.92 against 4.01 GHz, probe)} -60 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=inj_p}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=VSS}

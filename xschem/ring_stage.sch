@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ring_stage: differential negative-skewed delay cell supplied from vring, with no device in series with its pull paths. outn = NOT inp through MNA (input from stage i-1), pulled up early by MPA from skp (stage i-2, negative skew); outp likewise through MNB and MPB. MPL1/MPL2 are the cross-coupled pair that makes the common-mode (p = n) ring mode unstable. The stage has no park devices: it rests at 0 V with vring = 0 (sleep and before run) and starts with its supply; the injection switch and its three dummies (inj_sw, whose gates are driven during the start hold) break the p = n symmetry. Sizes are for 31 ps loaded stage delay at ss, 85 C, vring = 1.02 V with every node load counted (next NMOS gate, skew PMOS gate, inj_sw drains, two dcc_buf inputs of 1.5 fF, 1 fF wire): 4.015 GHz at ss, 85 C, code 255, vring 1.011 V (ring_range at slow, schematic).} -500 -800 0 0 0 0.25 0.25 {}
+T {ring_stage: differential negative-skewed delay cell supplied from vring, with no device in series with its pull paths. outn = NOT inp through MNA (input from stage i-1), pulled up early by MPA from skp (stage i-2, negative skew); outp likewise through MNB and MPB. MPL1/MPL2 are the cross-coupled pair that makes the common-mode (p = n) ring mode unstable. The stage has no park devices: it rests at 0 V with vring = 0 (sleep and before run) and starts with its supply; the injection switch and its three dummies (inj_sw, whose gates are driven during the start hold) break the p = n symmetry. Sizes are for 31 ps loaded stage delay at ss, 85 C, vring = 1.02 V with every node load counted (next NMOS gate, skew PMOS gate, inj_sw drains, two dcc_buf inputs of 1.5 fF, 1 fF wire): 4.015 GHz at ss, 85 C, code 255, vring 1.011 V with the first round's 3u/4u switches (ring_range at slow, schematic); about 3.92 GHz with the 6u/8u switches (probe, R24).} -500 -800 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=vring}
 C {ipin.sym} -500 -340 0 0 {name=p3 lab=inn}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 880 200 0 0 {name=l14 lab=skn}
 C {lab_pin.sym} 920 230 0 0 {name=l15 lab=outp}
 C {lab_pin.sym} 920 200 0 0 {name=l16 lab=vring}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPL1 l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cross-coupled PMOS 6u (0.375 x wn): with 3u the common-mode (p = n) mode is stable at low vring (fast_cold 0.7 V, slow 0.8 V); 6u makes it decay on an ideal supply. 8u was needed while the start hold's switches were 3u/4u (they could not hold the ring at code 255, R12, R15); with the 6u/8u switches the hold holds, and 6u pays back the 2.4 % of f at ss, 85 C that the larger switch drains cost (4.12 GHz at code 255 against 3.92 GHz with 8u, single-pulse probe at slow)} 1140 250 0 0 0 0.15 0.15 {}
+T {cross-coupled PMOS 8u (0.5 x wn): with 3u the common-mode (p = n) mode is stable at low vring (fast_cold 0.7 V, slow 0.8 V); with 6u it decays on an ideal supply but not on the current-fed vring at code 255 (ss 85 C and ff -40 C from rest, R15). 8u also holds the high half-period of ph_r[0] against an early injection pulse: with 6u the pulse pulled it down and carrier pulses were lost (R24). Cost: about 5 % of f at slow against 6u} 1140 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 170 0 0 {name=l17 lab=vring}
 C {lab_pin.sym} 1180 200 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 1220 230 0 0 {name=l19 lab=outn}
