@@ -245,3 +245,25 @@ of its share in f (the ring's f against its current is flatter at ss), so one se
 the window at every corner: 6 units locked -1 and 0 % at tt and -1 % at ss, -40 C (attempt 11).
 Open: a pulse that only holds a node that is already low (the switch gated by the stage's own state)
 would remove the floor; it adds a gate to every ph_r node (equal loads), about 10 % of f.
+
+R25. **The pre-shift at 10 % of current: the floor moves out of the +/-1 % window except at the slow
+corners' +1 %.** 9 units (96/87) locked -1, 0 and +1 % at tt and ff, -40 C and -1 and 0 % at ss,
+85 C and ss, -40 C; at +1 % the slow corners still start the pulse in the high half-period and lose a
+carrier pulse (ring_lock, attempt 12). The slow corners get the least f from the same current share
+(R24). The price: at e = 0 the injection now delays the ring by 2880 x delta (about 130 deg at tt),
+and the disturbance at stage 0 reads 2.07 deg at tt and 2.15 deg at ff, -40 C (budget 1.5), 0.41
+to 0.44 deg at the slow corners. Open: a pre-shift that scales with f rather than with current (more
+units at ss), or the state-gated switch of R24.
+
+## Block figures, second round (schematic, benches/ring.toml; ring + injgen, two 1.5 fF dcc_buf
+stand-ins a node; switches 6u/8u, latch 8u, pulse about 180 ps, pre-shift 9 units)
+
+ring_lock (detunings -1, 0, +1 %; lock = phase of ph_r[0] steady to 1 deg a period over the last 8
+periods and the eight phases 45 +/- 10 deg apart; wake = from en to the last period over 5 deg):
+
+| corner | code | f0 GHz | -1 % | 0 % | +1 % | wake at 0 ns | inj. dist. deg | grid dev deg | ring+bank mW | injgen mW | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 57 (given) | 3.550 | locked | locked | locked | 17.9 | 2.07 | 2.07 | 6.79 | 0.038 | attempt 12 |
+| slow_cold | 136 (given) | 3.535 | locked | locked | lost pulse | 27.0 | 0.44 | 1.07 | 5.87 | 0.030 | attempt 12 |
+| fast_cold | 25 (search) | 3.511 | locked | locked | locked | 18.1 | 2.15 | 2.15 | 7.71 | 0.048 | attempt 12 |
+| slow | 128 (search) | 3.500 | locked | locked | lost pulse | 15.9 | 0.41 | 0.87 | 5.84 | 0.030 | attempt 12 |
