@@ -196,8 +196,8 @@ C {lab_pin.sym} 620 1190 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 580 1220 0 0 {name=l112 lab=c0}
 C {lab_pin.sym} 620 1250 0 0 {name=l113 lab=b0}
 C {lab_pin.sym} 620 1220 0 0 {name=l114 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1220 0 0 {name=MNI0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c0 gate NMOS (NAND with en)} 840 1270 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1220 0 0 {name=MNI0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c0 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 840 1270 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1190 0 0 {name=l115 lab=b0}
 C {lab_pin.sym} 880 1220 0 0 {name=l116 lab=c0}
 C {lab_pin.sym} 920 1250 0 0 {name=l117 lab=sb0}
@@ -220,8 +220,8 @@ C {lab_pin.sym} 1820 1190 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 1780 1220 0 0 {name=l128 lab=c1}
 C {lab_pin.sym} 1820 1250 0 0 {name=l129 lab=b1}
 C {lab_pin.sym} 1820 1220 0 0 {name=l130 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1220 0 0 {name=MNI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c1 gate NMOS (NAND with en)} 2040 1270 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1220 0 0 {name=MNI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c1 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 2040 1270 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1190 0 0 {name=l131 lab=b1}
 C {lab_pin.sym} 2080 1220 0 0 {name=l132 lab=c1}
 C {lab_pin.sym} 2120 1250 0 0 {name=l133 lab=sb1}
@@ -244,8 +244,8 @@ C {lab_pin.sym} 620 1530 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 580 1560 0 0 {name=l144 lab=c2}
 C {lab_pin.sym} 620 1590 0 0 {name=l145 lab=b2}
 C {lab_pin.sym} 620 1560 0 0 {name=l146 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1560 0 0 {name=MNI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c2 gate NMOS (NAND with en)} 840 1610 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1560 0 0 {name=MNI2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c2 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 840 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1530 0 0 {name=l147 lab=b2}
 C {lab_pin.sym} 880 1560 0 0 {name=l148 lab=c2}
 C {lab_pin.sym} 920 1590 0 0 {name=l149 lab=sb2}
@@ -268,8 +268,8 @@ C {lab_pin.sym} 1820 1530 0 0 {name=l159 lab=VDD}
 C {lab_pin.sym} 1780 1560 0 0 {name=l160 lab=c3}
 C {lab_pin.sym} 1820 1590 0 0 {name=l161 lab=b3}
 C {lab_pin.sym} 1820 1560 0 0 {name=l162 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1560 0 0 {name=MNI3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c3 gate NMOS (NAND with en)} 2040 1610 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1560 0 0 {name=MNI3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c3 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 2040 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1530 0 0 {name=l163 lab=b3}
 C {lab_pin.sym} 2080 1560 0 0 {name=l164 lab=c3}
 C {lab_pin.sym} 2120 1590 0 0 {name=l165 lab=sb3}
@@ -292,8 +292,8 @@ C {lab_pin.sym} 620 1870 0 0 {name=l175 lab=VDD}
 C {lab_pin.sym} 580 1900 0 0 {name=l176 lab=c4}
 C {lab_pin.sym} 620 1930 0 0 {name=l177 lab=b4}
 C {lab_pin.sym} 620 1900 0 0 {name=l178 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MNI4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c4 gate NMOS (NAND with en)} 840 1950 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MNI4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c4 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 840 1950 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1870 0 0 {name=l179 lab=b4}
 C {lab_pin.sym} 880 1900 0 0 {name=l180 lab=c4}
 C {lab_pin.sym} 920 1930 0 0 {name=l181 lab=sb4}
@@ -316,8 +316,8 @@ C {lab_pin.sym} 1820 1870 0 0 {name=l191 lab=VDD}
 C {lab_pin.sym} 1780 1900 0 0 {name=l192 lab=c5}
 C {lab_pin.sym} 1820 1930 0 0 {name=l193 lab=b5}
 C {lab_pin.sym} 1820 1900 0 0 {name=l194 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1900 0 0 {name=MNI5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c5 gate NMOS (NAND with en)} 2040 1950 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1900 0 0 {name=MNI5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c5 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 2040 1950 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1870 0 0 {name=l195 lab=b5}
 C {lab_pin.sym} 2080 1900 0 0 {name=l196 lab=c5}
 C {lab_pin.sym} 2120 1930 0 0 {name=l197 lab=sb5}
@@ -346,8 +346,8 @@ C {lab_pin.sym} 920 2210 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 880 2240 0 0 {name=l212 lab=c6}
 C {lab_pin.sym} 920 2270 0 0 {name=l213 lab=b6}
 C {lab_pin.sym} 920 2240 0 0 {name=l214 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2240 0 0 {name=MNI6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c6 gate NMOS (NAND with en)} 1140 2290 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2240 0 0 {name=MNI6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c6 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 1140 2290 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2210 0 0 {name=l215 lab=b6}
 C {lab_pin.sym} 1180 2240 0 0 {name=l216 lab=c6}
 C {lab_pin.sym} 1220 2270 0 0 {name=l217 lab=sb6}
@@ -388,8 +388,8 @@ C {lab_pin.sym} 1520 2550 0 0 {name=l239 lab=VDD}
 C {lab_pin.sym} 1480 2580 0 0 {name=l240 lab=c7}
 C {lab_pin.sym} 1520 2610 0 0 {name=l241 lab=b7}
 C {lab_pin.sym} 1520 2580 0 0 {name=l242 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2580 0 0 {name=MNI7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c7 gate NMOS (NAND with en)} 1740 2630 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2580 0 0 {name=MNI7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c7 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 1740 2630 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 2550 0 0 {name=l243 lab=b7}
 C {lab_pin.sym} 1780 2580 0 0 {name=l244 lab=c7}
 C {lab_pin.sym} 1820 2610 0 0 {name=l245 lab=sb7}
@@ -412,8 +412,8 @@ C {lab_pin.sym} 620 2890 0 0 {name=l255 lab=VDD}
 C {lab_pin.sym} 580 2920 0 0 {name=l256 lab=f0}
 C {lab_pin.sym} 620 2950 0 0 {name=l257 lab=g0}
 C {lab_pin.sym} 620 2920 0 0 {name=l258 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2920 0 0 {name=MNJ0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f0 gate NMOS (NAND with en)} 840 2970 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2920 0 0 {name=MNJ0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f0 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 840 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 2890 0 0 {name=l259 lab=g0}
 C {lab_pin.sym} 880 2920 0 0 {name=l260 lab=f0}
 C {lab_pin.sym} 920 2950 0 0 {name=l261 lab=sg0}
@@ -436,8 +436,8 @@ C {lab_pin.sym} 1820 2890 0 0 {name=l271 lab=VDD}
 C {lab_pin.sym} 1780 2920 0 0 {name=l272 lab=f1}
 C {lab_pin.sym} 1820 2950 0 0 {name=l273 lab=g1}
 C {lab_pin.sym} 1820 2920 0 0 {name=l274 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2920 0 0 {name=MNJ1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f1 gate NMOS (NAND with en)} 2040 2970 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2920 0 0 {name=MNJ1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f1 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 2040 2970 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 2890 0 0 {name=l275 lab=g1}
 C {lab_pin.sym} 2080 2920 0 0 {name=l276 lab=f1}
 C {lab_pin.sym} 2120 2950 0 0 {name=l277 lab=sg1}
@@ -460,8 +460,8 @@ C {lab_pin.sym} 620 3230 0 0 {name=l287 lab=VDD}
 C {lab_pin.sym} 580 3260 0 0 {name=l288 lab=f2}
 C {lab_pin.sym} 620 3290 0 0 {name=l289 lab=g2}
 C {lab_pin.sym} 620 3260 0 0 {name=l290 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3260 0 0 {name=MNJ2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f2 gate NMOS (NAND with en)} 840 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3260 0 0 {name=MNJ2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f2 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 840 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 3230 0 0 {name=l291 lab=g2}
 C {lab_pin.sym} 880 3260 0 0 {name=l292 lab=f2}
 C {lab_pin.sym} 920 3290 0 0 {name=l293 lab=sg2}
@@ -484,8 +484,8 @@ C {lab_pin.sym} 1820 3230 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 1780 3260 0 0 {name=l304 lab=f3}
 C {lab_pin.sym} 1820 3290 0 0 {name=l305 lab=g3}
 C {lab_pin.sym} 1820 3260 0 0 {name=l306 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3260 0 0 {name=MNJ3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f3 gate NMOS (NAND with en)} 2040 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3260 0 0 {name=MNJ3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f3 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 2040 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 3230 0 0 {name=l307 lab=g3}
 C {lab_pin.sym} 2080 3260 0 0 {name=l308 lab=f3}
 C {lab_pin.sym} 2120 3290 0 0 {name=l309 lab=sg3}
@@ -508,8 +508,8 @@ C {lab_pin.sym} 620 3570 0 0 {name=l319 lab=VDD}
 C {lab_pin.sym} 580 3600 0 0 {name=l320 lab=f4}
 C {lab_pin.sym} 620 3630 0 0 {name=l321 lab=g4}
 C {lab_pin.sym} 620 3600 0 0 {name=l322 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNJ4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f4 gate NMOS (NAND with en)} 840 3650 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3600 0 0 {name=MNJ4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f4 gate NMOS (NAND with en; two in series, each twice the former inverter's NMOS: the switch turns on as fast as before, R26)} 840 3650 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 3570 0 0 {name=l323 lab=g4}
 C {lab_pin.sym} 880 3600 0 0 {name=l324 lab=f4}
 C {lab_pin.sym} 920 3630 0 0 {name=l325 lab=sg4}
@@ -532,8 +532,8 @@ C {lab_pin.sym} 20 4270 0 0 {name=l1001 lab=VDD}
 C {lab_pin.sym} -20 4300 0 0 {name=l1002 lab=en}
 C {lab_pin.sym} 20 4330 0 0 {name=l1003 lab=b0}
 C {lab_pin.sym} 20 4300 0 0 {name=l1004 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4300 0 0 {name=MNE0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c0 gate: en in series, as wide as the c0 NMOS} 240 4350 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4300 0 0 {name=MNE0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c0 gate: en in series, twice the width of the former inverter NMOS, as is the c0 NMOS} 240 4350 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 4270 0 0 {name=l1005 lab=sb0}
 C {lab_pin.sym} 280 4300 0 0 {name=l1006 lab=en}
 C {lab_pin.sym} 320 4330 0 0 {name=l1007 lab=VSS}
@@ -544,8 +544,8 @@ C {lab_pin.sym} 620 4270 0 0 {name=l1009 lab=VDD}
 C {lab_pin.sym} 580 4300 0 0 {name=l1010 lab=en}
 C {lab_pin.sym} 620 4330 0 0 {name=l1011 lab=b1}
 C {lab_pin.sym} 620 4300 0 0 {name=l1012 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4300 0 0 {name=MNE1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c1 gate: en in series, as wide as the c1 NMOS} 840 4350 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4300 0 0 {name=MNE1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c1 gate: en in series, twice the width of the former inverter NMOS, as is the c1 NMOS} 840 4350 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 4270 0 0 {name=l1013 lab=sb1}
 C {lab_pin.sym} 880 4300 0 0 {name=l1014 lab=en}
 C {lab_pin.sym} 920 4330 0 0 {name=l1015 lab=VSS}
@@ -556,8 +556,8 @@ C {lab_pin.sym} 1220 4270 0 0 {name=l1017 lab=VDD}
 C {lab_pin.sym} 1180 4300 0 0 {name=l1018 lab=en}
 C {lab_pin.sym} 1220 4330 0 0 {name=l1019 lab=b2}
 C {lab_pin.sym} 1220 4300 0 0 {name=l1020 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4300 0 0 {name=MNE2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c2 gate: en in series, as wide as the c2 NMOS} 1440 4350 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4300 0 0 {name=MNE2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c2 gate: en in series, twice the width of the former inverter NMOS, as is the c2 NMOS} 1440 4350 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 4270 0 0 {name=l1021 lab=sb2}
 C {lab_pin.sym} 1480 4300 0 0 {name=l1022 lab=en}
 C {lab_pin.sym} 1520 4330 0 0 {name=l1023 lab=VSS}
@@ -568,8 +568,8 @@ C {lab_pin.sym} 1820 4270 0 0 {name=l1025 lab=VDD}
 C {lab_pin.sym} 1780 4300 0 0 {name=l1026 lab=en}
 C {lab_pin.sym} 1820 4330 0 0 {name=l1027 lab=b3}
 C {lab_pin.sym} 1820 4300 0 0 {name=l1028 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4300 0 0 {name=MNE3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c3 gate: en in series, as wide as the c3 NMOS} 2040 4350 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4300 0 0 {name=MNE3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c3 gate: en in series, twice the width of the former inverter NMOS, as is the c3 NMOS} 2040 4350 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 4270 0 0 {name=l1029 lab=sb3}
 C {lab_pin.sym} 2080 4300 0 0 {name=l1030 lab=en}
 C {lab_pin.sym} 2120 4330 0 0 {name=l1031 lab=VSS}
@@ -580,8 +580,8 @@ C {lab_pin.sym} 20 4610 0 0 {name=l1033 lab=VDD}
 C {lab_pin.sym} -20 4640 0 0 {name=l1034 lab=en}
 C {lab_pin.sym} 20 4670 0 0 {name=l1035 lab=b4}
 C {lab_pin.sym} 20 4640 0 0 {name=l1036 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4640 0 0 {name=MNE4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c4 gate: en in series, as wide as the c4 NMOS} 240 4690 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4640 0 0 {name=MNE4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c4 gate: en in series, twice the width of the former inverter NMOS, as is the c4 NMOS} 240 4690 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 4610 0 0 {name=l1037 lab=sb4}
 C {lab_pin.sym} 280 4640 0 0 {name=l1038 lab=en}
 C {lab_pin.sym} 320 4670 0 0 {name=l1039 lab=VSS}
@@ -592,8 +592,8 @@ C {lab_pin.sym} 620 4610 0 0 {name=l1041 lab=VDD}
 C {lab_pin.sym} 580 4640 0 0 {name=l1042 lab=en}
 C {lab_pin.sym} 620 4670 0 0 {name=l1043 lab=b5}
 C {lab_pin.sym} 620 4640 0 0 {name=l1044 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4640 0 0 {name=MNE5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c5 gate: en in series, as wide as the c5 NMOS} 840 4690 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4640 0 0 {name=MNE5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c5 gate: en in series, twice the width of the former inverter NMOS, as is the c5 NMOS} 840 4690 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 4610 0 0 {name=l1045 lab=sb5}
 C {lab_pin.sym} 880 4640 0 0 {name=l1046 lab=en}
 C {lab_pin.sym} 920 4670 0 0 {name=l1047 lab=VSS}
@@ -604,8 +604,8 @@ C {lab_pin.sym} 1220 4610 0 0 {name=l1049 lab=VDD}
 C {lab_pin.sym} 1180 4640 0 0 {name=l1050 lab=en}
 C {lab_pin.sym} 1220 4670 0 0 {name=l1051 lab=b6}
 C {lab_pin.sym} 1220 4640 0 0 {name=l1052 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4640 0 0 {name=MNE6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c6 gate: en in series, as wide as the c6 NMOS} 1440 4690 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4640 0 0 {name=MNE6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c6 gate: en in series, twice the width of the former inverter NMOS, as is the c6 NMOS} 1440 4690 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 4610 0 0 {name=l1053 lab=sb6}
 C {lab_pin.sym} 1480 4640 0 0 {name=l1054 lab=en}
 C {lab_pin.sym} 1520 4670 0 0 {name=l1055 lab=VSS}
@@ -616,8 +616,8 @@ C {lab_pin.sym} 1820 4610 0 0 {name=l1057 lab=VDD}
 C {lab_pin.sym} 1780 4640 0 0 {name=l1058 lab=en}
 C {lab_pin.sym} 1820 4670 0 0 {name=l1059 lab=b7}
 C {lab_pin.sym} 1820 4640 0 0 {name=l1060 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4640 0 0 {name=MNE7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {c7 gate: en in series, as wide as the c7 NMOS} 2040 4690 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4640 0 0 {name=MNE7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {c7 gate: en in series, twice the width of the former inverter NMOS, as is the c7 NMOS} 2040 4690 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 4610 0 0 {name=l1061 lab=sb7}
 C {lab_pin.sym} 2080 4640 0 0 {name=l1062 lab=en}
 C {lab_pin.sym} 2120 4670 0 0 {name=l1063 lab=VSS}
@@ -628,8 +628,8 @@ C {lab_pin.sym} 20 4950 0 0 {name=l1065 lab=VDD}
 C {lab_pin.sym} -20 4980 0 0 {name=l1066 lab=en}
 C {lab_pin.sym} 20 5010 0 0 {name=l1067 lab=g0}
 C {lab_pin.sym} 20 4980 0 0 {name=l1068 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4980 0 0 {name=MNK0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f0 gate: en in series, as wide as the f0 NMOS} 240 5030 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4980 0 0 {name=MNK0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f0 gate: en in series, twice the width of the former inverter NMOS, as is the f0 NMOS} 240 5030 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 4950 0 0 {name=l1069 lab=sg0}
 C {lab_pin.sym} 280 4980 0 0 {name=l1070 lab=en}
 C {lab_pin.sym} 320 5010 0 0 {name=l1071 lab=VSS}
@@ -640,8 +640,8 @@ C {lab_pin.sym} 620 4950 0 0 {name=l1073 lab=VDD}
 C {lab_pin.sym} 580 4980 0 0 {name=l1074 lab=en}
 C {lab_pin.sym} 620 5010 0 0 {name=l1075 lab=g1}
 C {lab_pin.sym} 620 4980 0 0 {name=l1076 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4980 0 0 {name=MNK1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f1 gate: en in series, as wide as the f1 NMOS} 840 5030 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4980 0 0 {name=MNK1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f1 gate: en in series, twice the width of the former inverter NMOS, as is the f1 NMOS} 840 5030 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 4950 0 0 {name=l1077 lab=sg1}
 C {lab_pin.sym} 880 4980 0 0 {name=l1078 lab=en}
 C {lab_pin.sym} 920 5010 0 0 {name=l1079 lab=VSS}
@@ -652,8 +652,8 @@ C {lab_pin.sym} 1220 4950 0 0 {name=l1081 lab=VDD}
 C {lab_pin.sym} 1180 4980 0 0 {name=l1082 lab=en}
 C {lab_pin.sym} 1220 5010 0 0 {name=l1083 lab=g2}
 C {lab_pin.sym} 1220 4980 0 0 {name=l1084 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4980 0 0 {name=MNK2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f2 gate: en in series, as wide as the f2 NMOS} 1440 5030 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4980 0 0 {name=MNK2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f2 gate: en in series, twice the width of the former inverter NMOS, as is the f2 NMOS} 1440 5030 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 4950 0 0 {name=l1085 lab=sg2}
 C {lab_pin.sym} 1480 4980 0 0 {name=l1086 lab=en}
 C {lab_pin.sym} 1520 5010 0 0 {name=l1087 lab=VSS}
@@ -664,8 +664,8 @@ C {lab_pin.sym} 1820 4950 0 0 {name=l1089 lab=VDD}
 C {lab_pin.sym} 1780 4980 0 0 {name=l1090 lab=en}
 C {lab_pin.sym} 1820 5010 0 0 {name=l1091 lab=g3}
 C {lab_pin.sym} 1820 4980 0 0 {name=l1092 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4980 0 0 {name=MNK3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f3 gate: en in series, as wide as the f3 NMOS} 2040 5030 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4980 0 0 {name=MNK3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f3 gate: en in series, twice the width of the former inverter NMOS, as is the f3 NMOS} 2040 5030 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 4950 0 0 {name=l1093 lab=sg3}
 C {lab_pin.sym} 2080 4980 0 0 {name=l1094 lab=en}
 C {lab_pin.sym} 2120 5010 0 0 {name=l1095 lab=VSS}
@@ -676,8 +676,8 @@ C {lab_pin.sym} 20 5290 0 0 {name=l1097 lab=VDD}
 C {lab_pin.sym} -20 5320 0 0 {name=l1098 lab=en}
 C {lab_pin.sym} 20 5350 0 0 {name=l1099 lab=g4}
 C {lab_pin.sym} 20 5320 0 0 {name=l1100 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5320 0 0 {name=MNK4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {f4 gate: en in series, as wide as the f4 NMOS} 240 5370 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 5320 0 0 {name=MNK4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {f4 gate: en in series, twice the width of the former inverter NMOS, as is the f4 NMOS} 240 5370 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 5290 0 0 {name=l1101 lab=sg4}
 C {lab_pin.sym} 280 5320 0 0 {name=l1102 lab=en}
 C {lab_pin.sym} 320 5350 0 0 {name=l1103 lab=VSS}

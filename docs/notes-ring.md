@@ -267,3 +267,12 @@ periods and the eight phases 45 +/- 10 deg apart; wake = from en to the last per
 | slow_cold | 136 (given) | 3.535 | locked | locked | lost pulse | 27.0 | 0.44 | 1.07 | 5.87 | 0.030 | attempt 12 |
 | fast_cold | 25 (search) | 3.511 | locked | locked | locked | 18.1 | 2.15 | 2.15 | 7.71 | 0.048 | attempt 12 |
 | slow | 128 (search) | 3.500 | locked | locked | lost pulse | 15.9 | 0.41 | 0.87 | 5.84 | 0.030 | attempt 12 |
+
+R26. **Code sweep at slow: f fell at every coarse carry after the en gating.** With each bit inverter
+turned into NAND(bit, en) at the old inverter's NMOS width (two in series), f(32) < f(31) by 0.07 %,
+f(64) < f(63) by 0.26 %, f(128) < f(127) by 0.32 % (ring_range at slow, first run of this round;
+f(255) = 3.918 GHz from rest, 3.937 GHz in the sweep; start-up 12.8 ns at code 0, 7.1 ns at 255, both
+in the 45-degree mode). Cause: at a carry the low bits' switches turn off through the PMOS pull-ups
+(fast) while the new bit's wide switch turns on through the two-high NMOS stack at half the old
+strength, so 3 ns after the change the current still lacks part of the new bit. Fix: both series
+NMOS of every NAND at twice the old width (the same pull-down as the inverter had).
