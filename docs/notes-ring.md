@@ -276,3 +276,11 @@ in the 45-degree mode). Cause: at a carry the low bits' switches turn off throug
 (fast) while the new bit's wide switch turns on through the two-high NMOS stack at half the old
 strength, so 3 ns after the change the current still lacks part of the new bit. Fix: both series
 NMOS of every NAND at twice the old width (the same pull-down as the inverter had).
+
+R27. **Sleep current: the en gating halves the bank's leak path but not enough.** With every bit
+switch and the base switch off in sleep (NAND(bit, en), base on enb), ring and bank draw 5.16 uA at
+ff, 1.32 V, 85 C, code 255, fine 31 (ring_sleep at fast; 6.6 uA before, budget 2 uA); injgen 0.04 uA,
+vring 0.08 mV. Where the rest flows was not located in this round (not run: a sleep deck with each
+branch on its own source). Candidates: the 2.9 mm of source PMOS, each now two off devices deep
+into the clamped vring; the 9-unit pre-shift path (MPDS on with inj_en = 0, MPDX off with vbp at
+VDD); the 96-finger MN7 and MPD.
