@@ -284,3 +284,9 @@ vring 0.08 mV. Where the rest flows was not located in this round (not run: a sl
 branch on its own source). Candidates: the 2.9 mm of source PMOS, each now two off devices deep
 into the clamped vring; the 9-unit pre-shift path (MPDS on with inj_en = 0, MPDX off with vbp at
 VDD); the 96-finger MN7 and MPD.
+
+ring_range (inj_en = 0, fine 16), second round:
+
+| corner | f(0) GHz | f(255) GHz | worst step % | step near 3.5 GHz % | start-up ns, code 0 / 255 | vring at 255 V | run |
+|---|---|---|---|---|---|---|---|
+| slow | 2.083 | 3.921 | 0.529 | 0.172 | 13.4 / 6.9 | 1.012 | ring_range at slow, after R26 (every code measured raises f; fine -5.9 to +5.6 MHz, monotonic) |
