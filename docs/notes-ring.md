@@ -290,3 +290,7 @@ ring_range (inj_en = 0, fine 16), second round:
 | corner | f(0) GHz | f(255) GHz | worst step % | step near 3.5 GHz % | start-up ns, code 0 / 255 | vring at 255 V | run |
 |---|---|---|---|---|---|---|---|
 | slow | 2.083 | 3.921 | 0.529 | 0.172 | 13.4 / 6.9 | 1.012 | ring_range at slow, after R26 (every code measured raises f; fine -5.9 to +5.6 MHz, monotonic) |
+| fast_cold | 2.839 | 7.331 | 0.781 (code 1, 2.84 GHz) | 0.696 | 7.6 / 5.7 | 1.097 | ring_range at fast_cold, after R26 (every code measured raises f; fine -24.0 to +24.0 MHz, monotonic) |
+
+Not run in this round: ring_range at tt, fast and slow_cold; ring_lock at +/-2 %; the mismatch samples.
+Both start-ups at slow and fast_cold ended in the 45-degree mode (phases 45 deg apart, from the records).
