@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {injgen: injection pulse generator and start sequencer. VDD domain: refclk passes the gating latch MPX (transparent only while refclk is low, D = en), so the first gate NAND(refclk, x) never starts or cuts a pulse mid-way (no runt); with en = 0, x = 0 and refclk toggles only that gate. a1 = gated refclk, a2..a4 its delayed copies. Five set-latches, all reset by en = 0, step once per reference edge: A (end of gated pulse 1), B (A and refclk low), R (B and pulse 2: run rises, at least one reference period after en; ring_bank releases vring), C (R and refclk low), D (C and pulse 3), H (D and refclk low: the start hold ends, stage 0 and the park switches together, half a reference period after pulse 3, so the ring starts about four carrier cycles before the next pulse, near its phase). hold = R and not H, one and a half reference periods long, independent of inj_en, so the ring is released also during calibration. vring domain (every driver below is supplied from vring, so inj_p, inj_n, park_p, park_n swing 0..vring): g1 = gated refclk, d1 a replica delay on vring whose delay tracks the ring stage delay; pb = NAND(g1, d1), low for about two ring stage delays (a fixed share of T at every corner); inj_p = NAND(pb, holdb) (pulse or start hold), inj_n its complement; park_p = hold, park_n its complement; g1 carries the injection train only with inj_en.} -500 -900 0 0 0 0.25 0.25 {}
+T {injgen: injection pulse generator and start sequencer. VDD domain: refclk passes the gating latch MPX (transparent only while refclk is low, D = en), so the first gate NAND(refclk, x) never starts or cuts a pulse mid-way (no runt); with en = 0, x = 0 and refclk toggles only that gate. a1 = gated refclk, a2..a4 its delayed copies. Five set-latches, all reset by en = 0, step once per reference edge: A (end of gated pulse 1), B (A and refclk low), R (B and pulse 2: run rises, at least one reference period after en; ring_bank releases vring), C (R and refclk low), D (C and pulse 3), H (D and refclk low: the start hold ends, stage 0 and the park switches together, half a reference period after pulse 3, so the ring starts about four carrier cycles before the next pulse, near its phase). hold = R and not H, one and a half reference periods long, independent of inj_en, so the ring is released also during calibration. vring domain (every driver below is supplied from vring, so inj_p, inj_n, park_p, park_n swing 0..vring): g1 = gated refclk, d1 a replica delay on vring whose delay tracks the ring stage delay; pb = NAND(g1, d1), low for about five ring stage delays (a fixed share of T at every corner, about 0.6 T); inj_p = NAND(pb, holdb) (pulse or start hold), inj_n its complement; park_p = hold, park_n its complement; g1 carries the injection train only with inj_en.} -500 -900 0 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 -340 0 0 {name=p3 lab=vring}
@@ -395,7 +395,7 @@ C {lab_pin.sym} -20 3260 0 0 {name=l250 lab=d3}
 C {lab_pin.sym} 20 3290 0 0 {name=l251 lab=d1}
 C {lab_pin.sym} 20 3260 0 0 {name=l252 lab=vring}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=MND1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {d1 NMOS (replica inverters d2, d3 10.4u/8u and d1 5.2u/4u: the pulse is 131 to 135 ps at half of vring at tt and ss -40 C with vring at its 3.5 GHz level, about 165 deg of the carrier; three 5.2u/4u gave 182 to 191 ps, over 230 deg, and the pulse then caught ph_r[0] high and ate carrier pulses, R23)} 240 3310 0 0 0 0.15 0.15 {}
+T {d1 NMOS (replica inverters d2, d3, d1 all 5.2u/4u at fan-out one: the pulse is 168 to 195 ps at half of vring at every corner run, about 220 deg of the carrier (ring_lock, attempt 12). 2.6u/2u with a 6u load gave 340 ps and lost cycles; d2, d3 at 10.4u/8u gave a rounded 131 to 137 ps pulse peaking at 83 % of vring that did not pull (R22, R23))} 240 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 3230 0 0 {name=l253 lab=d1}
 C {lab_pin.sym} 280 3260 0 0 {name=l254 lab=d3}
 C {lab_pin.sym} 320 3290 0 0 {name=l255 lab=VSS}
