@@ -47,7 +47,7 @@ REST_V = 0.05               # no ring node moves more than this in a sleep's las
 LOCK_MAX_PPM = 100          # the function row's limit: a run over it is not locked (F2)
 PH = [f"v(xdut.ph{k})" for k in range(8)]
 PHR = [f"v(xdut.xcore.phr{k})" for k in range(8)]
-VRING = "v(xdut.xcore.xring.vring)"
+VRING = "v(xdut.vring)"
 EN = "v(xdut.en_d)"
 
 
