@@ -100,8 +100,7 @@ Every size was set at 3.5 GHz for equal high and low pulse widths at each node a
 ## Figures
 
 Block runs of commit "Selector group: ..." plus notes 8 and 12 (schematic): `signoff sim
-benches/sel.toml phsel --corner ... --samples 0` (build/signoff/selF), `seltop` (selF_top2, figures
-from benches/seltop_post.py as committed) and `phsel --corner tt --samples 8` (selF_mc).
+benches/sel.toml phsel --corner ... --samples 0` (build/signoff/selF), `seltop` (selF_top3) and `phsel --corner tt --samples 8` (selF_mc).
 
 | figure (phsel bench, 3.5 GHz) | target | tt | slow | slow_cold | fast | fast_cold |
 |---|---|---|---|---|---|---|
