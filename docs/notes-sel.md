@@ -179,20 +179,27 @@ devices 0.2..0.8 deg as an even/odd offset).
 ## What the other blocks must know
 
 - **Inputs ph[k]**: one inverter each, 3.6 um of gate (N 1.48, P 2.12 um), always switching, the same
-  for all eight and for every select state (R7: the spread of the ph[k] rising edges driven by equal
-  inv_1-size inverters is 0.06..0.10 ps at the corners, and no edge moves more than 0.11 ps between
-  selects). The DCC output stage sees this and nothing else of the selector. At ss an inv_1-size
+  for all eight. But the load is not quite independent of the select at ss (R7: the spread of the
+  ph[k] rising edges driven by equal inv_1-size inverters is 0.06..0.11 ps at tt and the fast
+  corners, 1.25..1.39 ps at slow and slow_cold, the selected group's four inputs earlier; see "Open
+  items"). The DCC output stage sees this and nothing else of the selector. At ss an inv_1-size
   output stage gives about 60 ps edges into it.
 - **out** (phsel) drives the driver's NAND2: 1.6 um of gate. **pre** drives the prescaler's NAND2 (2
   um) and the retiming clock gate (2.1 um).
 - **driver out**: 250 fF PA gate plus 5 fF estimated wire; parked low with en = 0.
 - **div8**: one full-swing inverter (0.5 / 0.8 um); low in sleep; the prescaler restarts from its
   reset state on en rising.
-- **sel**: s0..s2 are sampled on the selected carrier; a change takes effect 3 to 4 carrier cycles after the logic edge at ss (1 to 2 at tt and fast) and settles to 0.5 deg within 5 cycles at tt and about 11 at ss and passes one
-  long or short pulse on out, pre and so div8 (the calibration should not count across a sel change).
+- **sel**: s0..s2 are sampled on the selected carrier; a change lands 3 to 4 carrier cycles after
+  the logic edge at ss (1 to 2 at tt and fast), settles to 0.5 deg within 5 cycles at tt and about 11
+  at ss, and passes one long or short pulse on out, pre and so div8 (the calibration should not count
+  across a sel change).
   A wake comes up on select 0 and moves to the pinned select within about two cycles.
 - **en**: about 3 um of gate in phsel, 1.6 um in the driver, 1.6 um in the prescaler.
-- The carrier bench holds each select two reference periods and measures the second: 3 to 4 carrier cycles after the logic edge at ss (1 to 2 at tt and fast) and settles to 0.5 deg within 5 cycles at tt and about 11 at ss_NOTE
+- The carrier bench holds each select two reference periods and measures the second: at tt and
+  the fast corners that is enough (settled in 3 to 5 cycles); at slow and slow_cold the measured
+  period still holds the change at the driver output (one pulse lost), so the carrier bench will
+  give no phase figure at ss unless the selector settles faster or the hold is longer (see "Open
+  items").
 
 ## Cost of the benches
 
