@@ -22,22 +22,22 @@ bs4 s4s 0 v = {vdd}/2*(1 + tanh(3.3*sin(2*pi*({f0}*time + {ka}*max(time - {t0}, 
 bs5 s5s 0 v = {vdd}/2*(1 + tanh(3.3*sin(2*pi*({f0}*time + {ka}*max(time - {t0}, 0)*max(time - {t0}, 0)) - 5*pi/4)))
 bs6 s6s 0 v = {vdd}/2*(1 + tanh(3.3*sin(2*pi*({f0}*time + {ka}*max(time - {t0}, 0)*max(time - {t0}, 0)) - 6*pi/4)))
 bs7 s7s 0 v = {vdd}/2*(1 + tanh(3.3*sin(2*pi*({f0}*time + {ka}*max(time - {t0}, 0)*max(time - {t0}, 0)) - 7*pi/4)))
-xn0 ph0 s0s 0 0 sg13_lv_nmos w=0.74u l=0.13u mm_ok=0
-xp0 ph0 s0s vbd vbd sg13_lv_pmos w=1.12u l=0.13u mm_ok=0
-xn1 ph1 s1s 0 0 sg13_lv_nmos w=0.74u l=0.13u mm_ok=0
-xp1 ph1 s1s vbd vbd sg13_lv_pmos w=1.12u l=0.13u mm_ok=0
-xn2 ph2 s2s 0 0 sg13_lv_nmos w=0.74u l=0.13u mm_ok=0
-xp2 ph2 s2s vbd vbd sg13_lv_pmos w=1.12u l=0.13u mm_ok=0
-xn3 ph3 s3s 0 0 sg13_lv_nmos w=0.74u l=0.13u mm_ok=0
-xp3 ph3 s3s vbd vbd sg13_lv_pmos w=1.12u l=0.13u mm_ok=0
-xn4 ph4 s4s 0 0 sg13_lv_nmos w=0.74u l=0.13u mm_ok=0
-xp4 ph4 s4s vbd vbd sg13_lv_pmos w=1.12u l=0.13u mm_ok=0
-xn5 ph5 s5s 0 0 sg13_lv_nmos w=0.74u l=0.13u mm_ok=0
-xp5 ph5 s5s vbd vbd sg13_lv_pmos w=1.12u l=0.13u mm_ok=0
-xn6 ph6 s6s 0 0 sg13_lv_nmos w=0.74u l=0.13u mm_ok=0
-xp6 ph6 s6s vbd vbd sg13_lv_pmos w=1.12u l=0.13u mm_ok=0
-xn7 ph7 s7s 0 0 sg13_lv_nmos w=0.74u l=0.13u mm_ok=0
-xp7 ph7 s7s vbd vbd sg13_lv_pmos w=1.12u l=0.13u mm_ok=0
+xn0 ph0 s0s 0 0 sg13_lv_nmos w=1.48u l=0.13u mm_ok=0
+xp0 ph0 s0s vbd vbd sg13_lv_pmos w=2.24u l=0.13u mm_ok=0
+xn1 ph1 s1s 0 0 sg13_lv_nmos w=1.48u l=0.13u mm_ok=0
+xp1 ph1 s1s vbd vbd sg13_lv_pmos w=2.24u l=0.13u mm_ok=0
+xn2 ph2 s2s 0 0 sg13_lv_nmos w=1.48u l=0.13u mm_ok=0
+xp2 ph2 s2s vbd vbd sg13_lv_pmos w=2.24u l=0.13u mm_ok=0
+xn3 ph3 s3s 0 0 sg13_lv_nmos w=1.48u l=0.13u mm_ok=0
+xp3 ph3 s3s vbd vbd sg13_lv_pmos w=2.24u l=0.13u mm_ok=0
+xn4 ph4 s4s 0 0 sg13_lv_nmos w=1.48u l=0.13u mm_ok=0
+xp4 ph4 s4s vbd vbd sg13_lv_pmos w=2.24u l=0.13u mm_ok=0
+xn5 ph5 s5s 0 0 sg13_lv_nmos w=1.48u l=0.13u mm_ok=0
+xp5 ph5 s5s vbd vbd sg13_lv_pmos w=2.24u l=0.13u mm_ok=0
+xn6 ph6 s6s 0 0 sg13_lv_nmos w=1.48u l=0.13u mm_ok=0
+xp6 ph6 s6s vbd vbd sg13_lv_pmos w=2.24u l=0.13u mm_ok=0
+xn7 ph7 s7s 0 0 sg13_lv_nmos w=1.48u l=0.13u mm_ok=0
+xp7 ph7 s7s vbd vbd sg13_lv_pmos w=2.24u l=0.13u mm_ok=0
 * en after 0.2 ns; sel = 0, each pin from a standard-cell buffer
 ven ens 0 pwl(0 0 0.2n 0 0.25n {vdd})
 xben en ens vbd 0 sg13g2_buf_1
