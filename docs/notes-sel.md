@@ -97,6 +97,53 @@ Every size was set at 3.5 GHz for equal high and low pulse widths at each node a
     in the same window read false misses. Fix: each output edge is matched to its input edge; a
     dropped pulse moves the lag by a whole period. Block run seltop.
 
+### Second round (notes 13 to 19)
+
+13. **Prescaler stage 2 clocked straight from qb1.** qb1 floats while ck1 is low; stage 2's 2.9 um
+    of clock gate on it (and the Miller charge of that gate) lifted its low level to 0.3 V and
+    narrowed its high pulses, and stage 2 then lost them at 4.0..4.2 GHz at ss although stage 1 alone
+    held to 4.4 GHz; a larger stage 2 (to get past it) loaded qb1 more and failed at 3.5 GHz. Fix:
+    qb1 through a minimum inverter and a 0.6/1.0 um inverter (c2) to stage 2's clock, stage 2 at
+    0.75 x and stage 3 at 0.6 x stage 1, ck1 inverter 1.35/2.3 um and input NAND 1.3 um for a
+    sharper clock: div8 exact to 4.41 GHz at ss, 85 C and -40 C, from an inverter-driven input.
+    Exploration decks (prescaler alone, chirp 2 to 5 GHz, ss). A static transmission-gate
+    master-slave first stage (ck and ckb) was tried: 3.1 GHz at ss, -40 C (pass devices at 1.08 V
+    and -40 C too weak); not kept.
+14. **The prescaler needs the low phase of its clock.** With phsel.out good to 4.41 GHz at
+    slow_cold, div8 still slipped at 3.77 GHz: pre's duty rises with frequency at ss (53.5 % at
+    3.6 GHz, from the chain's intersymbol interference) and a high-heavy ck1 shortens the phase in
+    which stage 1 charges a1 through its P stack. Fix: the pre inverter at P:N 0.75 (N 2.0, P 1.5 um),
+    pre 3 to 5 % below out in duty: div8 exact to 4.35 / 4.38 GHz at slow / slow_cold. Block runs
+    seltop (build/signoff/v7_top, v8_top).
+15. **Mismatch is set by the per-instance draw of length.** Measured with 40 fixed-seed copies of one
+    stage (tt, 3.5 GHz, the stage driven by a mismatch-free inverter): the first round's input
+    inverter (one N 1.48 / P 2.12 um) 0.60 ps sigma of its pulse centre; the same area as one
+    device of twice the width 0.55 ps (area alone barely helps: the 2 nm dl draw is one per
+    instance, 1.5 % of current at L = 0.13 um); two separate units 0.40 ps; four separate units of
+    half the width (N 0.74 / P 1.06 um) 0.30 ps; the second inverter 0.46 ps as one device, 0.35 ps
+    as two units. With three per-select stages of 0.45..0.6 ps the first round's path had about
+    0.9 ps (1.2 deg) sigma per select: the 1.4..6.1 deg of the eight samples. Fix: every per-select
+    device as separate unit instances (xschem vector instances `name=MNI0[3:0]`, each its own draw):
+    input inverter 4 units (N 0.8 / P 0.96 um, 7.0 um of gate on ph[k], within two inv_2), second
+    inverter and tristate 2 units each, the group z inverters and the 2:1 halves 2 units each. Grid
+    deviation 1.02..2.60 deg (sigma 0.50) over the eight samples, from 1.37..6.08 (sigma 1.38). Block
+    run phsel --samples 8 (build/signoff/v3_mc).
+16. **Units change the P:N balance.** Four 0.74 um N and 1.06 um P units at the single device's
+    ratio were not the same inverter (narrow-width effect on each unit): x ran at 54.6 % duty
+    instead of 52 %, the tristate added 3.5 %, and at ss, 3.6 GHz the chain lost the pulse (ze 34 %,
+    osel dead). Fix: units N 0.8 / P 0.96 um, tristate N 1.26 um: osel 50 % at ss, 3.6 GHz.
+    Exploration deck (fixed 3.6 GHz, ss).
+17. **A selector without the second inverter did not hold at ss.** Tristates driven straight from
+    the input inverter (one per-select stage less), the other group switched off by a header and a
+    footer on the tristate enables, its y clamped: at ss, 3.5 GHz y swung 0.05..0.89 V at 40 % duty,
+    and rebalanced (tristate P 3.0 / N 1.0 um) it lost its low level instead (0.2 V); not kept.
+    Exploration deck (fixed 3.5 and 4.3 GHz, ss).
+18. **The chain's duty depends on frequency at ss.** The y nodes swing partly at 4 GHz and more, so
+    the duty at each node drifts with frequency (ze 54 % at 3.5 GHz, 46 % at 4.3 GHz). Sizes
+    balanced at 4.25 GHz put out at 63 % at 3.5 GHz, and the driver and the prescaler then lost
+    pulses at 3.3..3.5 GHz (build/signoff/v5_top). Kept: balance over 3.0..4.0 GHz (osel 51..54 %,
+    pre 49..52 % at ss), with the out inverter sized to its 1.6 um load (1.0 / 1.15 um).
+
 ## Figures
 
 Block runs of commit "Selector group: ..." plus notes 8 and 12 (schematic): `signoff sim
