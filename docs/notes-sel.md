@@ -9,6 +9,15 @@ deck of the same blocks in a scratch folder (not committed).
 
 ## What was built
 
+**Second round** (this branch, blk-sel2; notes 13 to 19 below): phsel keeps its structure, with every
+per-select device drawn as separate unit instances (xschem vector instances: input inverter 4 units,
+second inverter and tristate 2 units, the group z inverters and 2:1 halves 2 units), about twice the
+first round's widths and rebalanced for ss up to 4.2 GHz, 259 MOS; each ph[k] sees 7.0 um of gate
+(within two inv_2). The prescaler clocks stage 2 through a two-inverter buffer on qb1, with larger
+stages 2 and 3 and a stronger clock driver (44 MOS). The driver is unchanged. The first round's
+description follows; sizes in it are the first round's.
+
+
 **phsel** (`xschem/phsel.sch`, 153 MOS, ports unchanged: `VDD VSS en ph0..ph7 s0 s1 s2 out pre`).
 Path of select k (m = k >> 1; group e for even k, o for odd):
 
@@ -144,7 +153,19 @@ Every size was set at 3.5 GHz for equal high and low pulse widths at each node a
     pulses at 3.3..3.5 GHz (build/signoff/v5_top). Kept: balance over 3.0..4.0 GHz (osel 51..54 %,
     pre 49..52 % at ss), with the out inverter sized to its 1.6 um load (1.0 / 1.15 um).
 
-## Figures
+19. **A select change at ss lands five carrier cycles after the logic edge.** Timed at slow in an
+    exploration copy of the phsel bench (first change, 0 to 1; T = one carrier period): s0 at the
+    pin +0.34 T, q0 at +2.6 T, b0p at +3.9 T, the odd footer on at +4.0 T, b0n at +4.5 T, the even
+    footer off at +5.4 T. Both groups pass for about 1.4 T and the 2:1 gives one long pulse (198 ps
+    for 151), whose 88 ps low gap the driver cannot pass at ss: out shows one 760 ps pulse at about
+    +6..+8.5 T, inside the bench's measured period (from +7.5 T). Cause of the flop's 2.3 T: ck is
+    ckb through an inverter, 50 ps later, so a C2MOS stage (P on one phase, N on the other) is
+    transparent only while both agree, about 0.2 T = 57 ps at ss; the master catches the new s0 in
+    the second window, and the slave moves q0 only to 0.37 V in its window and finishes one cycle
+    later. Larger masters, slaves (2 um), ck inverter and footer drivers did not move q0 (2.6..3.6 T).
+    The fix is a retiming flop with non-overlapping or single-phase clocking; not done (open item).
+
+## Figures (first round)
 
 Block runs of commit "Selector group: ..." plus notes 8 and 12 (schematic): `signoff sim
 benches/sel.toml phsel --corner ... --samples 0` (build/signoff/selF), `seltop` (selF_top3) and `phsel --corner tt --samples 8` (selF_mc).
@@ -189,7 +210,7 @@ Mismatch, eight fixed-seed samples at tt (selF_mc), grid deviation at the driver
 drivers without mismatch), deg: 2.82, 3.33, 2.44, 3.18, 6.08, 2.51, 1.37, 2.35 (target 1.0 in every
 sample). Skew 1.7..8.1 ps, duty spread between selects 1.8..4.7 %.
 
-## Targets not met, with the attempts
+## First round: targets not met, with the attempts
 
 **Top frequency at slow and slow_cold** (div8 exact to about 4.2 GHz through phsel and the
 prescaler). Best: div8 exact to 3.63 GHz at slow and 3.96 GHz at slow_cold (phsel.out to 4.06 / 4.04 GHz); met at tt (6.13), fast and fast_cold (8.22). The limit is the ss, 85 C lv gate: an inverter chain at fanout 1 passes about
@@ -223,47 +244,111 @@ devices 0.2..0.8 deg as an even/odd offset).
    first sizes for ss speed): 1.8..3.3 deg in three exploration samples; the eight fixed-seed samples
    below.
 
+## Figures (second round)
+
+Block runs of the final commit of this branch (schematic), `signoff sim benches/sel.toml BENCH
+--corner C --samples 0`: phsel at slow and slow_cold in build/signoff/v9_ph2, fast and fast_cold in
+v9_ph, tt and the eight tt samples in v9_mc (`--samples 8`); seltop at all five corners in v9_top.
+First-round figures in brackets.
+
+| figure (phsel bench, 3.5 GHz) | target | tt | slow | slow_cold | fast | fast_cold |
+|---|---|---|---|---|---|---|
+| skew at out, ps | <= 0.4 | 0.029 [0.050] | none (a) | none (a) | 0.020 | 0.025 |
+| grid deviation of phsel.out, deg | - | 0.025 | 0.37 (b) | 0.53 (b) | 0.013 | 0.019 |
+| duty at out, % (8 selects) | - | 50.55..50.59 | 59.3..73.1 (a) | 62.7..77.7 (a) | 48.77..48.84 | 49.37..49.45 |
+| duty spread between selects, % | <= 1 | 0.040 | 13.8 (a) [17.3] | 15.0 (a) [17.4] | 0.065 | 0.075 |
+| swing at out, % of VDD | >= 90 | 107.6 | 107.8 | 112.4 | 105.7 | 106.8 |
+| select change settled to 0.5 deg, cycles | <= 8 | 6 [5] | none (a) | none (a) | 4 | 3 |
+| wake on a changed sel: phase error, deg | <= 0.5 | 0.003 | none (a) | none (a) | 0.001 | 0.005 |
+| div8 count error (3.5 GHz) | 0 | 0 | 0 | 0 | 0 | 0 |
+| phsel power, mW | <= 2.5 (tt) | 1.99 [1.07] | 1.46 | 1.47 | 2.58 | 2.55 |
+| driver power, mW | <= 3.5 (tt) | 3.25 | 1.99 | 1.93 | 4.29 | 4.23 |
+| prescaler power, mW | <= 1.0 (tt) | 0.21 [0.16] | 0.15 | 0.15 | 0.27 | 0.27 |
+| R7: ph[k] edge spread / largest move, ps | <= 0.4 | 0.096 / 0.093 | 1.39 / 1.39 | 1.24 / 1.24 | 0.071 / 0.072 | 0.093 / 0.104 |
+| sleep current phsel / driver / prescaler, uA | 0.5 / 1.5 / 0.5 | 0.043 / 0.014 / 0.043 | 0.117 / 0.016 / 0.048 | 0.035 / 0.008 / 0.031 | 0.459 / 0.275 / 0.084 | 0.052 / 0.017 / 0.035 |
+
+| figure (seltop bench, chirp from 2 GHz) | target | tt | slow | slow_cold | fast | fast_cold |
+|---|---|---|---|---|---|---|
+| div8 exact up to, GHz | top: 5.6 / 4.2 / 7.5 | 6.12 | 4.35 [3.63] | 4.38 [3.96] | 8.20 | 8.21 |
+| top_ratio (div8 / top) | >= 1.0 | 1.093 | 1.036 | 1.043 | 1.094 | 1.094 |
+| phsel.out drops no pulse up to, GHz | - | 6.12 | 4.40 [4.06] | 4.43 [4.04] | 8.20 | 8.21 |
+| driver out drops no pulse up to, GHz | - | 5.55 | 3.70 [3.67] | 3.59 [3.68] | 7.55 | 8.20 |
+
+(The sweep ends at 1.1 x the top, so 6.16 / 8.25 GHz are the largest figures it can show at tt and
+the fast corners, 4.62 GHz at slow and slow_cold.)
+
+(a) At slow and slow_cold the select change still falls in the measured period (note 19): one pulse
+is lost at the driver output, so the phase, skew, settle and wake figures are not measured and the
+duty figures hold the change. (b) phsel's own output over the same windows, so including what is
+left of the change.
+
+Mismatch, eight fixed-seed samples at tt (v9_mc), grid deviation at the driver output (bench drivers
+without mismatch), deg: 1.79, 2.07, 1.43, 1.30, 1.86, 1.29, 2.53, 2.01 (spread 0.43 as the standard deviation of the eight figures; skew 1.7..3.6 ps, duty spread between selects 1.5..3.6 %) (target 1.0 in every sample; first round 2.82, 3.33, 2.44, 3.18,
+6.08, 2.51, 1.37, 2.35, spread 1.38). The draws differ from the first round's (the instance list
+changed), so the comparison is statistical: 0.43 against 1.38, mean 1.79 against 3.01.
+
+## Targets, second round
+
+1. **Grid deviation under mismatch <= 1.0 deg in every tt sample: not met.** Best 1.29 deg, worst
+   2.53 (spread 0.43 and mean 1.79, from 1.38 and 3.01). What dominates: the per-instance length draw of every
+   per-select device (note 15), three per-select stages deep (input inverter, second inverter,
+   tristate), each 0.3..0.45 ps of pulse-centre sigma as units, about 0.6 ps together (0.75 deg);
+   the worst of 64 draws is 2.5..3 sigma. Meeting 1.0 deg in every sample needs about 0.3 ps per
+   select path: one per-select stage fewer (note 17 failed at ss), or four units in every
+   per-select stage (about 130 MOS more, and y slower). Attempts: 4 units input / 2 units second
+   and tristate (kept, 1.02..2.60 deg in v3_mc, then rebalanced for ss); no second inverter (note 17).
+2. **Speed at slow and slow_cold: met for div8 and phsel.out.** div8 exact to 4.35 / 4.38 GHz
+   (4.2 needed), phsel.out to 4.40 / 4.43 GHz; tt and fast to the end of the sweep. The driver
+   output holds to 3.70 / 3.59 GHz only at ss (its first-round figure 3.67 / 3.68): it loses
+   pulses above that; no target was set on it.
+3. **Duty between selects, skew, settle and R7 at slow and slow_cold: not met.** The select change
+   lands about five cycles after the logic edge at ss (note 19) and its one long pulse is lost at the
+   driver inside the measured period: duty spread 13.8 / 15.0 %, skew and settle not measured. R7
+   spread 1.39 / 1.24 ps (0.4 asked): the footer that stills the other group changes the second
+   inverters' Miller load on x[k]; unchanged from the first round.
+4. **Kept:** swing 105.7..112.4 %, power at tt 1.99 / 3.25 / 0.21 mW (phsel / driver / prescaler),
+   sleep at fast 0.459 / 0.275 / 0.084 uA, wake on a changed sel, en = 0 states (the prescaler's
+   reset now: qb1 and qb2 low, c2 low, qb3 high), F14 retiming unchanged. Device count: phsel 259 MOS
+   (153 before; the units), prescaler 44 (40), driver 16.
+
 ## What the other blocks must know
 
-- **Inputs ph[k]**: one inverter each, 3.6 um of gate (N 1.48, P 2.12 um), always switching, the same
-  for all eight. But the load is not quite independent of the select at ss (R7: the spread of the
-  ph[k] rising edges driven by equal inv_1-size inverters is 0.06..0.11 ps at tt and the fast
-  corners, 1.25..1.39 ps at slow and slow_cold, the selected group's four inputs earlier; see "Open
-  items"). The DCC output stage sees this and nothing else of the selector. At ss an inv_1-size
-  output stage gives about 60 ps edges into it.
-- **out** (phsel) drives the driver's NAND2: 1.6 um of gate. **pre** drives the prescaler's NAND2 (2
-  um) and the retiming clock gate (2.1 um).
+- **Inputs ph[k]**: four inverter units each, 7.0 um of gate (4 x (N 0.8 + P 0.96 um)), within two
+  sg13g2_inv_2 (7.4 um), always switching, the same for all eight: the DCC output stage must be sized
+  for this load (the benches drive ph[k] from inv_2-size stages, N 1.48 / P 2.24 um, without
+  mismatch). At ss the load still depends slightly on the select (R7, 1.2..1.4 ps; 0.07..0.10 ps
+  at tt and fast).
+- **out** (phsel) drives the driver's NAND2: 1.6 um of gate; its duty at ss is 51..54 % over
+  3..4 GHz. **pre** drives the prescaler's NAND2 (now 2.6 um) and the retiming clock gate (2.1 um);
+  pre runs 3..5 % below out in duty on purpose (note 14).
 - **driver out**: 250 fF PA gate plus 5 fF estimated wire; parked low with en = 0.
 - **div8**: one full-swing inverter (0.5 / 0.8 um); low in sleep; the prescaler restarts from its
   reset state on en rising.
-- **sel**: s0..s2 are sampled on the selected carrier; a change lands 3 to 4 carrier cycles after
-  the logic edge at ss (1 to 2 at tt and fast), settles to 0.5 deg within 5 cycles at tt and about 11
-  at ss, and passes one long or short pulse on out, pre and so div8 (the calibration should not count
-  across a sel change).
-  A wake comes up on select 0 and moves to the pinned select within about two cycles.
-- **en**: about 3 um of gate in phsel, 1.6 um in the driver, 1.6 um in the prescaler.
-- The carrier bench holds each select two reference periods and measures the second: at tt and
-  the fast corners that is enough (settled in 3 to 5 cycles); at slow and slow_cold the measured
-  period still holds the change at the driver output (one pulse lost), so the carrier bench will
-  give no phase figure at ss unless the selector settles faster or the hold is longer (see "Open
-  items").
+- **sel**: sampled on the selected carrier; a change lands 1 to 2 carrier cycles after the logic
+  edge at tt and fast, about 5 at ss, settles within 6 cycles at tt (3 to 4 fast), and passes one
+  long pulse on out, pre and div8 (the calibration should not count across a sel change). At ss the
+  carrier bench's two-reference-period hold is not enough (measured period starts 7.5 cycles after
+  the edge): hold three periods there, or measure the third.
+- **en**: about 2.2 um of gate in phsel, 1.6 um in the driver, 2.4 um in the prescaler.
 
 ## Cost of the benches
 
-One phsel bench run (56.5 ns, phsel 153 MOS + driver 16 + prescaler 40 + bench) takes 92..120
-CPU-s of analysis (about 1.9 CPU-s a simulated ns); one seltop run (46 ns) 76..105 CPU-s. The whole
-group: 5 corners of each bench and 8 samples of phsel, about 35 CPU-minutes. The phase sources are
-tanh-shaped sines (note 10). In the whole circuit the selector's 153 MOS (against 177 before) are a
-small share of the cost; its static parts (flops, decoder) do not toggle.
+One phsel bench run (56.5 ns; phsel 259 MOS + driver 16 + prescaler 44 + bench) took 171 CPU-s of
+analysis at tt on a quiet machine (v3_mc: 3.0 CPU-s a simulated ns, from 1.9), 150..225 CPU-s in
+the final runs with the machine loaded; one seltop run (46 ns) about 75..110 CPU-s. The whole group:
+five corners of each bench and eight samples of phsel, about 50 CPU-minutes. The selector's units
+raise the whole circuit's cost by about 100 MOS that toggle (the input inverters and the selected
+group); the lead should check the whole circuit's 3 CPU-s a ns.
 
 ## Open items (for the lead)
 
-- R7 at ss: the inputs of the selected group load their sources about 1.1 ps less late than those of
-  the other group at slow (0.1 ps at tt): the footer that stills the other group changes the second
-  inverters' Miller load on x[k], and the input inverters pass it back to ph[k]. A fix keeps every
-  second inverter switching and stills the other group one stage later (a footer in the tristates'
-  N stack with a clamp on y, or per-group enable lines); not done.
-- Select settling at ss (about 11 cycles) against the carrier bench's 8-cycle guard; a
-  make-before-break group switch (footer drivers fast on, slow off) would shorten the long pulse;
-  not done.
-- Top frequency at ss and mismatch: above.
+- Mismatch: 1.0 deg in every sample is not reached (target 1 above); the selector alone still uses
+  up to 2.53 deg of the whole circuit's 6 deg phase row.
+- Select settling at ss (note 19): the retiming flops see ck and ckb 50 ps apart, so each C2MOS
+  stage is transparent for only about 57 ps at ss and a change takes 2.3 cycles through the flop, then
+  about 2.8 cycles through the footer drivers; a flop with single-phase or non-overlapping clocks and
+  break-before-make group switching would be the next step; not done.
+- R7 at ss (1.2..1.4 ps): unchanged; keeping every second inverter switching and stilling the other
+  group one stage later (note 17 tried the tristate-level version without the second inverter, and
+  it failed at ss for other reasons).
+- The driver output at ss holds to about 3.6..3.7 GHz only.
