@@ -163,7 +163,12 @@ Every size was set at 3.5 GHz for equal high and low pulse widths at each node a
     transparent only while both agree, about 0.2 T = 57 ps at ss; the master catches the new s0 in
     the second window, and the slave moves q0 only to 0.37 V in its window and finishes one cycle
     later. Larger masters, slaves (2 um), ck inverter and footer drivers did not move q0 (2.6..3.6 T).
-    The fix is a retiming flop with non-overlapping or single-phase clocking; not done (open item).
+    A single-phase TSPC retiming flop (only ck, output ~s into the b0p inverter) was tried in the
+    same deck: its output is dynamic while ck is low, and the retiming clock is the selected carrier
+    itself, so when a disturbed select slowed ck (0..0.5 V swing with the first-round ck inverter)
+    q0b decayed to 0.4 V, both groups half passed, ck stopped and the selector locked up. The
+    retiming needs a static flop (held state without a clock) with single-phase or non-overlapping
+    clocks; not done (open item).
 
 ## Figures (first round)
 
