@@ -338,10 +338,10 @@ changed), so the comparison is statistical: 0.43 against 1.38, mean 1.79 against
 
 ## Cost of the benches
 
-One phsel bench run (56.5 ns; phsel 259 MOS + driver 16 + prescaler 44 + bench) took 171 CPU-s of
-analysis at tt on a quiet machine (v3_mc: 3.0 CPU-s a simulated ns, from 1.9), 150..225 CPU-s in
-the final runs with the machine loaded; one seltop run (46 ns) about 75..110 CPU-s. The whole group:
-five corners of each bench and eight samples of phsel, about 50 CPU-minutes. The selector's units
+One phsel bench run (56.5 ns; phsel 259 MOS + driver 16 + prescaler 44 + bench) took 135..225 CPU-s
+of analysis in the final runs (v9_mc, v9_ph, v9_ph2: 2.4..4.0 CPU-s a simulated ns, the upper end
+on a loaded machine; the first round's 1.9); one seltop run (46 ns) 110..132 CPU-s (v9_top). The
+whole group: five corners of each bench and eight samples of phsel, about 45 CPU-minutes. The selector's units
 raise the whole circuit's cost by about 100 MOS that toggle (the input inverters and the selected
 group); the lead should check the whole circuit's 3 CPU-s a ns.
 
