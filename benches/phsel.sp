@@ -1,6 +1,6 @@
 * phsel: the phase selector with its driver and prescaler, at 3.5 GHz (sel group block bench)
 * Eight phases on the ideal 45-degree grid: ph[k] = tanh-shaped sine (about 30 ps edges, no
-* breakpoints) through an inverter of inv_1 size each, the DCC buffer's output stage. The bench
+* breakpoints) through an inverter of inv_2 size each (N 1.48 / P 2.24 um), the DCC buffer's output stage sized for phsel's 7.0 um input. The bench
 * inverters are kit lv MOS with their mismatch switched off (mm_ok=0): in the mismatch samples the
 * figure is the selector's own; the DCC's mismatch is the DCC's budget.
 * Loads: phsel.out drives the driver, the driver 250 fF of PA gate (sg13_lv NMOS, 12.5u x 2u) and its
@@ -29,7 +29,7 @@ bs4 s4s 0 v = {vdd}/2*(1 + tanh(3.3*(v(run)*sin(2*pi*{fc}*(time - {r0}) - 4*pi/4
 bs5 s5s 0 v = {vdd}/2*(1 + tanh(3.3*(v(run)*sin(2*pi*{fc}*(time - {r0}) - 5*pi/4) - (1 - v(run)))))
 bs6 s6s 0 v = {vdd}/2*(1 + tanh(3.3*(v(run)*sin(2*pi*{fc}*(time - {r0}) - 6*pi/4) - (1 - v(run)))))
 bs7 s7s 0 v = {vdd}/2*(1 + tanh(3.3*(v(run)*sin(2*pi*{fc}*(time - {r0}) - 7*pi/4) - (1 - v(run)))))
-* the DCC output stages (inv_1 size, no mismatch draw)
+* the DCC output stages (inv_2 size for phsel's two-inv_2 input load, no mismatch draw)
 xn0 ph0 s0s 0 0 sg13_lv_nmos w=1.48u l=0.13u mm_ok=0
 xp0 ph0 s0s vbd vbd sg13_lv_pmos w=2.24u l=0.13u mm_ok=0
 xn1 ph1 s1s 0 0 sg13_lv_nmos w=1.48u l=0.13u mm_ok=0
