@@ -1,0 +1,149 @@
+# Design notes: dcc_buf (review findings F5, R8, R9)
+
+The duty-cycle-correction buffer, redesigned on this branch. Figures are schematic simulations
+(ngspice 45, the kit's models, `signoff sim benches/dcc.toml ...` unless a note names a block
+prototype). Block prototypes were hand-written SPICE decks run in a scratch folder under `build/`
+(not kept); their figures are open-loop duties at the low end of each corner's ring swing (tt 0.8 V,
+fast corners 0.6 V, slow corners 1.0 V), vdcc forced.
+
+## The circuit as committed (xschem/dcc_buf.sch)
+
+- First stage, a DC-coupled crossing detector: node b is pulled up by MP2 (gate inn) and by a PMOS
+  mirror (d) of MN1's current (gate inp), and pulled down by MN2 (gate inn) and by an NMOS mirror (a)
+  of MP1's current (gate inp). At inp = inn the pull-up Ip(cm) + In(cm) meets the pull-down
+  In(cm) + Ip(cm) at any common mode and corner: the PMOS paths carry it at low vring, both at high.
+- Chain b -> n2 -> n3 -> n4 -> out, P/N 2, fanout about 2 into 14 fF (one inv_2, the filter TG).
+- Trim: a second a-mirror branch (MTMA) through MTN (gate vdcc): a ratio trim of b's pull-down that
+  scales with the first stage's own current; out duty falls as vdcc rises.
+- Loop: out and n4 (out's complement) through TG + rhigh + cmim filters (fo, fob) into a class-AB
+  inverter amplifier with split-length (self-cascode) devices: i(vdcc) = gm (fo - fob), integrated
+  on 2 x 215 fF.
+- Sleep: stage-1 header and footer, amplifier footer off; ps, sf, a, d, b at VSS, so out is low;
+  filters cut and equalised at VSS; vdcc at VDD, vk at VSS. Wake: vk joins vdcc (charge sharing to
+  VDD/2). en carries about 8 um of gate a buffer (under 20 fF); nothing is coupled to en.
+
+## Results (schematic; bench, corner)
+
+| figure | tt | fast | fast_cold | slow | slow_cold | target |
+|---|---|---|---|---|---|---|
+| dcc: overshoot_pct (worse of both swings) | 2.6 | 6.5 | 13.1 | fails | fails | <= 25 |
+| dcc: duty at 49/50/51 % (low swing) | 50.41/50.44/50.50 | 50.51/50.52/50.46 | 50.45/50.49/50.50 | no output | no output | 48..52 |
+| dcc: duty at 49/50/51 % (high swing) | 50.06/50.51/50.81 | 50.40/50.47/50.59 | 50.49/50.47/50.48 | no output | no output | 48..52 |
+| dcc: vdcc at lock, V (low/high swing) | 0.66/0.57 | 0.59/0.55 | 0.67/0.65 | 0.48/0.01 | 0.52/0.00 | 0.15..VDD-0.15 |
+| dcc: settle_ns (low/high swing) | 12.6/14.9 | 10.3/5.7 | 10.3/10.3 | - | - | <= 35 |
+| dcc: idd_ua at lock (low/high) | 270/276 | 370/360 | 369/359 | 89/115 | 56/102 | 500 at tt (0.6 mW) |
+| dcc: idd_sleep_ua | 0.0013 | 0.058 | 0.0023 | 0.0010 | 0.0001 | <= 0.25 at fast |
+| dcc: cin_inp_ff / cin_inn_ff (low swing) | 0.94/1.25 | 0.99/1.42 | 0.99/1.50 | 0.85/0.99 | 0.85/0.99 | <= 1.5 |
+| dcc: duty at 40/60 % input (low swing) | 45.2/62.9 | 50.5/53.0 | 50.7/53.8 | - | - | (range check) |
+| dcc_lg: loop_gain | 33.5 | 45.4 | 54.9 | not run | not run | >= 20 |
+| dcc_mm (8 samples, tt): duty_pct | 50.14..50.62 | | | | | 48..52 each |
+| dcc_mm: delay_ps sigma | 2.18 ps (209.9..216.2) | | | | | aim 0.3 ps |
+| dcc_mm: loop_offset_mv sigma | 2.67 mV (4 sigma 10.7) | | | | | 20 mV at 4 sigma |
+
+Runs: `build/signoff/dcc5` (dcc, five corners), `build/signoff/dcc_mm` (tt, samples 1..8),
+`build/signoff/dcc_lg` (tt, fast, fast_cold), `build/signoff/dcc_ol` (five corners).
+
+The first stage's own duty error (dcc_ol: loop open, vdcc held at VDD/2, duty of b at the low end of
+each corner's swing, 0.6 V at the fast corners): 52.9 % at tt, 49.0 % at fast, 51.0 % at fast_cold,
+53.2 % at slow, 58.9 % at slow_cold; within the 10 % budget at every corner. With the loop open out
+reads 55.4, 46.3 and 50.9 % at tt, fast and fast_cold, and does not toggle at slow and slow_cold.
+
+Not met: the slow and slow_cold corners (no lock; notes 9 to 13), the 0.3 ps phase spread (note 14),
+the 40/60 % correction range at the fast corners (about +-3 %; at tt about -5/+13 %). cin_inn at
+fast_cold, 1.498 fF at 0.6 V swing, is at the limit.
+
+Cost: `dcc` about 85 CPU-s a corner (two 120 ns runs), `dcc_mm` about 33 CPU-s a sample,
+`dcc_lg` about 45 CPU-s a corner, `dcc_ol` about 5 CPU-s a corner.
+
+## Design failures met, in order
+
+1. **Mirror comparator too weak (first try).** A PMOS pseudo-differential pair into an NMOS diode
+   and 1:1 mirror (5T), output node driving a 2.5 fF inverter: 130 ps from crossing to out at tt, no
+   output at slow and slow_cold (b swung 0.13..1.0 V). Cause: about 100 uA of input-pair current
+   (1.5 fF allows 0.5 to 0.6 um of PMOS gate) into a full-swing node, and the diode's slow
+   turn-off. Kit check that explained it: an FO2 inverter chain here has 40 ps a stage at tt, 57 ps
+   at slow_cold (deck of five inverters). Fix: see note 4. Block prototype, all corners.
+2. **Bazes amplifier and diode/cross-coupled loads.** A complementary self-biased amplifier swung
+   0.07..0.33 V at tt (the PMOS tail starved at 0.4 V common mode); PMOS pairs with NMOS diode and
+   cross-coupled loads worked at tt but the slow corners did not toggle. Block prototypes.
+3. **Latch first stage: symmetric, but the chain could not use it.** PMOS pair with NMOS helpers
+   and a cross-coupled NMOS pair: the differential c - a crossed within +-0.3 % of 50 % at every
+   corner, but the single-ended chain from a added -6 to -11 % and a 40 % input duty did not pass
+   at any vdcc (pulses shrank to nothing). Open-loop centre spread over 8 samples 2.8 ps. Block
+   prototype.
+4. **Complementary current comparator kept.** b = inverter on one input plus the two mirrors of the
+   other input's inverter pair (the committed first stage): +3.5 % at tt and fast, about 0 % at
+   slow_cold, toggling at every corner. Block prototype.
+5. **Filter loaded the signal path.** With the complement filter on a small chain node through
+   12 kohm, the node's duty drifted for 5 ns while the filter charged (vdcc held). Cause: +-50 uA of
+   filter current on a node driven with about 50 uA. Fix: filters of about 40 kohm on out and on n4
+   (the out driver's input, 2u/1u), not on a weak node. Block prototype at slow.
+6. **Limit cycle from the amplifier's mirror pole.** With L = 3 to 4 um amplifier devices the
+   mirror node z had 110 to 170 fF and a pole near 14 to 28 MHz, under the loop's crossover: vdcc
+   oscillated with a 20 to 40 ns period at the slow corners. Fix: L = 1 um, 1 um2 devices at the
+   rails, split-length (self-cascode) devices for gain (about 50 at tt; the plain L = 1 um
+   amplifier gave a loop gain of 4 to 13 at tt). Closed-loop prototype.
+7. **Sleep paths.** Parking vdcc at VDD left a path through the amplifier's PMOS and its diode
+   inverter (23 uA); parking a high and c low left a path through the input pair (23 uA). Fix: the
+   amplifier gets a footer; all stage-1 nodes park at VSS with header and footer off, and the
+   sources of the diode-connected PMOS sit on the header. Sleep 1 nA at tt, 58 nA at fast (dcc).
+8. **Replica complement wrong at slow.** A small replica inverter for out's complement swung
+   0.11..1.07 V at slow and gave 62 % where out had 47.5 %; the loop drove vdcc into the rail.
+   Fix: the complement is n4, the out driver's own input.
+9. **Slow corners, attempt 1: absolute trim.** A resistor-degenerated inverter on b (gate vdcc):
+   duty against vdcc -7 to -14 %/V at tt and fast, -60 to -96 %/V at slow: a loop that settles at
+   tt oscillates at slow, and one stable at slow has a loop gain under 10 at tt. Block prototype.
+10. **Slow corners, attempt 2: ratio trim on the a-mirror (committed).** -30 to -45 %/V at tt and
+    the fast corners, but -150 to -300 %/V at slow, and above vdcc of about 0.6 V at slow the
+    output stops. With a 1.3 pF integrator slow was stable but vdcc then drifted to the rail
+    (note 8); with the committed 430 fF and n4 complement, slow and slow_cold do not lock (dcc:
+    no output in the measurement windows, vdcc at 0.01 V at 1.08 V swing). Stacking three
+    devices in the trim control did not lower the slow sensitivity. Closed-loop prototype and dcc.
+11. **Slow corners, attempt 3: threshold trim later in the chain.** The threshold of n4 (and of n2)
+    moved by vdcc-gated, resistor-degenerated branches: at tt the range was only +-2 to 3 % (n3's
+    edges are sharp), and at slow_cold a 23 mV threshold shift moved out's duty by 50 %: out's
+    swing at ss was incomplete (0.3..1.1 V, 100 ps rise), so small timing shifts became large duty
+    changes. Resizing the end of the chain made the slow corners smooth (20 to 50 %/V) but left them
+    at -20 to -25 % with the trim saturated. Block prototype.
+12. **Slow corners, attempt 4: RC integrator and threshold.** A 15 kohm rhigh into n4's gate (a
+    3.5 GHz triangle) with n4's threshold trimmed: +-25 % of range at tt, but no output at the slow
+    corners (the triangle's centre, set by the upstream duty, fell outside n4's threshold range).
+    Also moves the pulse centre by about 1 ps per % of upstream duty error. Block prototype.
+13. **Slow corners, attempt 5: keep-alive currents on the mirror diodes.** Small PMOS/NMOS currents
+    into a and out of d (to speed the diodes' turn-off at ss): the two mirrored currents do not track
+    and the slow corners stopped toggling. Block prototype.
+
+    Analysis of the slow corners: at ss, 1.08 V the pair crosses near 0.5 V, where both device
+    types have about 0.1 V of overdrive; b, limited by the 1.5 fF input budget to about 0.6 um of
+    gate a side, has 65 to 100 ps edges, the diodes a and d turn off in the subthreshold (a falls in
+    146 ps at slow_cold), and the chain's latency exceeds one period. The duty at out then moves 5 to
+    10 times more than at typical for the same change of b's balance, and at the ring swings of the
+    slow corners the committed trim either stalls the output or has no range left. What the next
+    attempt needs: more drive at ss without more input capacitance (an input pair whose drains are
+    held, so the Miller charge now on inn, about 0.4 fF, goes to gate area), or a loop whose
+    amplifier bias follows the first stage's current so its gain falls where the trim's leverage
+    rises. dcc_ol confirms where it breaks: with the loop open at vdcc = VDD/2, b toggles at the
+    slow corners (53 and 59 %) but out does not: the chain after b does not carry b's pulses at ss,
+    so the slow corners need a faster first stage before any trim can act. Pending: the dcc_stable
+    row and the dcc_swap_inputs fault at slow and slow_cold.
+
+14. **Phase spread over the mismatch samples: 2.18 ps against the 0.3 ps aim.** dcc_mm, tt, 8
+    samples: delay from the pair's crossing centre to out's pulse centre 209.9 to 216.2 ps. Part of it
+    follows vdcc (-32 ps/V over the samples, vdcc sigma 42 mV: about 1.3 ps), so the ratio trim is not
+    quite centre-neutral; the rest (1.74 ps once that is removed) is stage delay. Block prototypes
+    with mismatch on one stage at a time (note 3's chain): first stage 1.5 ps, second stage 1.5 ps,
+    third 0.5 ps. Every stage's delay spread is its delay (40 to 60 ps) times its current spread (2 to
+    4 % for these widths at L = 0.13 um, the dl and dw draws included); the first stage cannot grow
+    (1.5 fF), and 0.3 ps needs about seven times less spread: some fifty times the device area in
+    every stage, or a latency seven times shorter. Attempts: latch first stage (2.8 ps), larger chain
+    stages (3.5 ps: they slowed the first stage), this comparator (1.8 to 2.8 ps open loop, 2.18 ps
+    locked). Out of reach with this input budget; 2.18 ps is 2.7 deg, larger than the whole 2 deg
+    mismatch budget.
+
+## Checks run by hand
+
+- **Planted fault** (`tests/faults/dcc_swap_inputs.patch`, the amplifier's inputs swapped), applied
+  to a copy: dcc at tt, fast and fast_cold prints no overshoot_pct (vdcc at a rail, duty out of
+  range, no output); these are the corners where the clean circuit passes.
+- **Amplifier disabled** (R9; a copy with the amplifier's footer gate at VSS, not committed): dcc at
+  tt prints "FAIL output duty outside 48..52 %" (45.1 % and 44.7 %) and no overshoot_pct.
