@@ -5,7 +5,7 @@
 * The run is made twice in one session, at the low and at the high end of the ring's swing at this corner:
 *   fast corners (1.32 V): 0.60 and 0.75 V; typical (1.2 V): 0.75 and 0.95 V; slow corners (1.08 V): 0.90 V
 *   and the supply (the ring's swing at its carrier code, widened on both sides).
-* Load: out drives one sg13g2_inv_2 (a phsel input). en comes through an sg13g2_buf_1.
+* Load: out drives one phsel input of two sg13g2_inv_2 gates (7.4 um of gate, the reworked selector). en comes through an sg13g2_buf_1.
 * Sequence: sleep to 5 ns; wake at 50 % input duty; 49 % at 40 ns; 51 % at 60 ns (the stability step);
 * 40 % at 80 ns, 60 % at 100 ns (correction range); end 120 ns.
 * Figures (name = value): overshoot_pct, the worse of the two swings, is printed only if both runs pass.
@@ -34,6 +34,7 @@ ven enr 0 pwl(0 0 5n 0 5.05n {vdd})
 xben en enr vdd 0 sg13g2_buf_1
 xdut vddd 0 en inp inn out dcc_buf
 xload outl out vdd 0 sg13g2_inv_2
+xload2 outl2 out vdd 0 sg13g2_inv_2
 bvdp vdp 0 v = v(xdut.vdcc)
 rvdf vdp vdf 1k
 cvdf vdf 0 0.3p

@@ -1,6 +1,6 @@
 * dcc_lg: DC loop gain of one dcc_buf's duty loop, from two settled operating points
 * Source and load as in benches/dcc.sp (ring-like pair at the low end of this corner's swing, 3.5 GHz, 2 kohm,
-* one sg13g2_inv_2 on out). The loop wakes at 5 ns with 49 % input duty, settles for 75 ns, then the input
+* two sg13g2_inv_2 on out). The loop wakes at 5 ns with 49 % input duty, settles for 75 ns, then the input
 * steps to 51 % and the loop settles for another 75 ns. The error the loop leaves is the mean difference of its
 * filter outputs, e = fo - fob, which is 2 VDD times the duty error it sees; a 2 % input step left uncorrected
 * would move e by 2 VDD x 0.02, so
@@ -20,6 +20,7 @@ ven enr 0 pwl(0 0 5n 0 5.05n {vdd})
 xben en enr vdd 0 sg13g2_buf_1
 xdut vddd 0 en inp inn out dcc_buf
 xload outl out vdd 0 sg13g2_inv_2
+xload2 outl2 out vdd 0 sg13g2_inv_2
 .control
 set num_threads=1
 save v(out) v(xdut.fo) v(xdut.fob) v(xdut.vdcc) v(vdd)

@@ -1,7 +1,7 @@
 * dcc_mm: one dcc_buf under mismatch (run with --samples 8 at tt): duty and phase of the locked buffer
 * Source as in benches/dcc.sp: the ring-like pair inp/inn, 0..0.8 V (the typical ring swing), 3.5 GHz,
 * 50 % crossing duty, each input through 2 kohm; en rises at 5 ns; the loop locks from its wake preset.
-* Load: one sg13g2_inv_2 (a phsel input).
+* Load: two sg13g2_inv_2 (one phsel input of the reworked selector).
 * Figures, over 16 carrier periods from 44 ns (the loop settled):
 *   duty_pct      high time of out over its period, crossings at VDD/2
 *   delay_ps      from the centre of the input pair's high pulse (inp above inn, at the pins, crossings of
@@ -25,6 +25,7 @@ ven enr 0 pwl(0 0 5n 0 5.05n {vdd})
 xben en enr vdd 0 sg13g2_buf_1
 xdut vddd 0 en inp inn out dcc_buf
 xload outl out vdd 0 sg13g2_inv_2
+xload2 outl2 out vdd 0 sg13g2_inv_2
 bdif dif 0 v = v(inp) - v(inn)
 .control
 set num_threads=1

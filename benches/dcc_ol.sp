@@ -18,6 +18,7 @@ ven enr 0 pwl(0 0 5n 0 5.05n {vdd})
 xben en enr vdd 0 sg13g2_buf_1
 xdut vddd 0 en inp inn out dcc_buf
 xload outl out vdd 0 sg13g2_inv_2
+xload2 outl2 out vdd 0 sg13g2_inv_2
 * the loop broken at vdcc: held at VDD/2
 vhold xdut.vdcc 0 {vdd/2}
 .control

@@ -11,7 +11,7 @@ C {ipin.sym} -500 -310 0 0 {name=p4 lab=inp}
 C {ipin.sym} -500 -280 0 0 {name=p5 lab=inn}
 C {opin.sym} -500 -250 0 0 {name=p6 lab=out}
 T {dcc_buf: duty-cycle-correction buffer. inp, inn: a ring pair (ph_r[k], ph_r[k+4]) swinging 0..vring, vring 0.6 V to the supply.
-out = ph[k], full swing, in phase with inp; it drives one phsel input (about one sg13g2_inv_2 gate).
+out = ph[k], full swing, in phase with inp; it drives one phsel input (up to two sg13g2_inv_2 gates, 7.4 um).
 First stage, a DC-coupled crossing detector on both inputs (node b, in phase with inp):
   b is pulled up by MP2 (gate inn) and by the d-mirror of MN1 (gate inp); it is pulled down by MN2 (gate inn) and by the
   a-mirror of MP1 (gate inp). At the crossing inp = inn the pull-up Ip(cm) + In(cm) meets the pull-down In(cm) + Ip(cm),
@@ -164,25 +164,25 @@ C {lab_pin.sym} 1220 1190 0 0 {name=l89 lab=n3}
 C {lab_pin.sym} 1180 1220 0 0 {name=l90 lab=n2}
 C {lab_pin.sym} 1220 1250 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1220 1220 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {n4: drives the out driver (fanout 2) and the fob filter; n4 is the complement of out for the loop} -60 1610 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M4P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {n4: 2.4u/1.2u, drives the out driver (fanout 2) and the fob filter; n4 is the complement of out for the loop} -60 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1530 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} -20 1560 0 0 {name=l94 lab=n3}
 C {lab_pin.sym} 20 1590 0 0 {name=l95 lab=n4}
 C {lab_pin.sym} 20 1560 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1560 0 0 {name=M4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1560 0 0 {name=M4N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {n4} 240 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 1530 0 0 {name=l97 lab=n4}
 C {lab_pin.sym} 280 1560 0 0 {name=l98 lab=n3}
 C {lab_pin.sym} 320 1590 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 320 1560 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1560 0 0 {name=M5P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {out driver: one inv_2 gate, the fo TG and wire, about 14 fF; 4u/2u keep its edges near those of n4} 540 1610 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1560 0 0 {name=M5P l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {out driver: one phsel input of two inv_2 gates (7.4 um), the fo TG and wire, about 20 fF; 5u/2.5u (fanout about 2.5)} 540 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 1530 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 580 1560 0 0 {name=l102 lab=n4}
 C {lab_pin.sym} 620 1590 0 0 {name=l103 lab=out}
 C {lab_pin.sym} 620 1560 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1560 0 0 {name=M5N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1560 0 0 {name=M5N l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {out driver} 840 1610 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1530 0 0 {name=l105 lab=out}
 C {lab_pin.sym} 880 1560 0 0 {name=l106 lab=n4}
