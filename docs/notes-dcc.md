@@ -147,3 +147,104 @@ Cost: `dcc` about 85 CPU-s a corner (two 120 ns runs), `dcc_mm` about 33 CPU-s a
   range, no output); these are the corners where the clean circuit passes.
 - **Amplifier disabled** (R9; a copy with the amplifier's footer gate at VSS, not committed): dcc at
   tt prints "FAIL output duty outside 48..52 %" (45.1 % and 44.7 %) and no overshoot_pct.
+
+## Second round (branch blk-dcc2): the slow corners, the delay spread, two inv_2 on out
+
+What is committed this round: the first round's circuit with its output stage sized for one phsel input of two
+sg13g2_inv_2 gates (7.4 um): out driver M5P/M5N 5u/2.5u (was 4u/2u), n4 2.4u/1.2u (was 2u/1u); every DCC
+bench loads out with two inv_2. Device count unchanged (60). The slow corners are still open; the new first
+stage that gives an output there (note 18) is a prototype, not committed, for the reason in note 19.
+
+| figure (schematic, two inv_2 on out) | tt | fast | fast_cold | slow | slow_cold | target |
+|---|---|---|---|---|---|---|
+| dcc: overshoot_pct (worse swing) | 2.2 | 6.6 | 13.0 | fails | fails | <= 25 |
+| dcc: duty at 50/49/51 % (low swing) | 50.40/50.37/50.42 | 50.48/50.46/50.42 | 50.46/50.42/50.46 | no output | no output | 48..52 |
+| dcc: duty at 50/49/51 % (high swing) | 50.44/50.04/50.72 | 50.43/50.36/50.55 | 50.44/50.46/50.44 | no output | no output | 48..52 |
+| dcc: vdcc at lock, V (low/high) | 0.66/0.57 | 0.59/0.56 | 0.67/0.65 | 0.48/0.008 | 0.52/0.003 | 0.15..VDD-0.15 |
+| dcc: settle_ns (low/high) | 12.6/14.9 | 10.3/3.5 | 10.3/10.3 | - | - | <= 35 |
+| dcc: idd_ua at lock (low/high) | 325/330 | 435/425 | 433/423 | 94/114 | 55/103 | 500 at tt |
+| dcc: idd_sleep_ua | 0.0014 | 0.062 | 0.0024 | 0.0011 | 0.0001 | <= 0.25 |
+| dcc: cin_inp/cin_inn, fF (low swing) | 0.95/1.25 | 0.99/1.42 | 0.99/1.50 | 0.85/0.99 | 0.85/0.99 | <= 1.5 |
+| dcc_mm (tt, 8 samples): duty_pct | 50.10..50.57 | | | | | 48..52 each |
+| dcc_mm: delay_ps | 215.8, 219.0, 216.2, 222.1, 218.9, 218.9, 221.0, 220.4 (samples 1..8), sigma 2.18 ps | | | | | <= 0.5 (aim 0.3) |
+| dcc_mm: loop_offset_mv | sigma 2.68 mV (-8.7..-2.1) | | | | | <= 5 sigma |
+
+Runs: `build/signoff/dcc2_5` (dcc, five corners), `build/signoff/dcc2_mm` (dcc_mm, tt, samples 1..8),
+`build/signoff/dcc2_lg` (dcc_lg: tt, fast, fast_cold), `build/signoff/dcc2_ol` (dcc_ol, five corners).
+dcc_lg (loop gain from two settled points): 32.9 at tt, 45.3 at fast, 54.5 at fast_cold (>= 20); not run at
+the slow corners (no output). dcc_ol (loop open, vdcc at VDD/2; first stage b at the low end of the swing):
+52.9 % tt, 49.0 % fast, 51.0 % fast_cold, 53.2 % slow, 58.9 % slow_cold (within 10 % of 50 %); out with the
+loop open: 55.7, 46.3, 51.0 %, and no output at slow and slow_cold, where signoff then voids the run (the out
+measure that found nothing) and prints no stage1 row; the figures are from the runs' logs.
+Checks by hand on copies (not committed): the planted fault (tests/faults/dcc_swap_inputs.patch, unchanged,
+applies to this schematic) makes dcc print no overshoot_pct at tt, fast and fast_cold, the corners where the
+clean buffer passes (vdcc at a rail, duty out of 48..52 %); `build/signoff/fault`. The amplifier disabled
+(footer MFE's gate at VSS): dcc at tt fails with 44.9 and 44.5 % duty and no overshoot_pct;
+`build/fd/build/signoff/ampoff`.
+Cost: dcc about 85 CPU-s a corner at tt (two 120 ns runs), dcc_mm about 35 CPU-s a sample, dcc_lg about 45
+CPU-s a corner, dcc_ol about 5 CPU-s a corner.
+
+15. **Two inv_2 on out.** The selector's input may now be two sg13g2_inv_2 (7.4 um). The first round's 4u/2u
+    out driver and 2u/1u n4 were resized to 5u/2.5u and 2.4u/1.2u (fanout about 2 from n3 to the load). At tt,
+    fast and fast_cold the loop is unchanged within 0.5 %: the table above (dcc2_5). Power at tt rose from 273 to
+    328 uA (the doubled load), still under 500 uA.
+
+16. **Slow corners: the chain, not only the first stage.** A waveform at slow (0.9 V swing, loop open, vdcc
+    held) shows b swinging fully but with 100 to 140 ps edges, n2 reaching only 0.19 V, n4 0.54..1.12 V and out
+    stuck. A kit chain test (an ideal 3.5 GHz source into inverters, P/N 2, two inv_2 at the end, slow) shows
+    that at ss, 1.08 V, 85 C an inverter chain multiplies a duty error by 1.5 to 2.5 a stage unless its input
+    edges are sharp and its fanout is 1.5 to 1.7 with nothing smaller than 0.2 um: from a 0.15 um start at
+    fanout 2 the pulses die in three stages even from an ideal 50 % input. Open-loop sweeps of vdcc (0.3 to
+    0.8 V) on the committed first stage gave no output at slow and slow_cold with a fanout-2 chain, with a
+    keeper (0.15u to 0.6u) from n2 back to b, or with 5 to 20 kohm across the mirror diodes a and d (to speed
+    their turn-off). Block prototypes in build/, not kept.
+
+17. **Other DC-coupled first stages.** Kit data that bounds them (1 um devices, Vds = VDD/2): NMOS at Vgs =
+    0.6/0.75/0.9 V gives 18/63/140 uA at tt, 25/82/179 uA at fast_cold, 5/33/94 uA at slow_cold; the 1.5 fF
+    budget buys about 1 um of NMOS gate. An NMOS-input DCVSL (0.7u inputs, 0.15u cross-coupled PMOS) stays
+    latched at fast (0.6 V swing: the input NMOS gives less than the 0.15u PMOS holds) and draws 1.4 to 1.8 fF
+    from its full-swing drains; two input inverters with a cross-coupled latch between them stay latched at
+    0.75 V swing (the inverters' trip point is above the crossing). Block prototypes.
+
+18. **An AC-coupled first stage held at its trip point (prototype, all five corners).** inn drives the gate ga
+    of a small inverter (0.4u/0.15u) through a 7.5 fF cap_cmim (2.2 um square; about 85 % of the swing reaches
+    ga); ga's DC comes through 1.2 Mohm from out (seven inversions: negative feedback) and 3.6 Mohm from vdcc
+    (the trim); inp drives an equal dummy; the chain is six inverters, P/N 2, fanout 1.6 from 0.2u, out driver
+    4.2u/2.1u. The feedback from out keeps the chain at the duty where it carries every pulse, so the trim's
+    slope is nearly the same at every corner (out duty against vdcc, loop open: -24 %/V tt, -16 fast, -20
+    fast_cold, -37 slow, -34 slow_cold; the first round's trim ranged -30 to -300 %/V). With ideal 1.2 and
+    3.6 Mohm resistors, in benches/dcc.sp with two inv_2: output at every corner and both swings, duty at
+    50/49/51 % input 48.2..50.8 %, vdcc at lock 0.39..0.58 V, settling 6 to 24 ns, 235 to 377 uA, sleep
+    0.2 to 54 nA (with a switch opening the trim resistor in sleep), cin 0.73..1.38 fF. Two things stop it:
+    (a) it corrects an input duty step by itself before the amplifier acts, so vdcc moves only -4 to 60 mV for
+    the 49 -> 51 % step (slow_cold: -3.7 mV) and the bench's 5 mV dead-loop check and its overshoot against that
+    step do not apply; taken on the 40 -> 60 % step the overshoot is 15 % at tt and fast_cold but 73 % at
+    slow and 198 % at slow_cold (the first stage's own feedback, about 8 ns, and the amplifier's integration
+    interact); at slow_cold, 0.9 V swing, there is no output at 40 and 60 % input. (b) note 19. The step of
+    inn's mean at wake (half the swing, 0.3 to 0.54 V) couples into ga; with ga parked at VSS in sleep it starts under its trip
+    point, which keeps the start from driving vdcc to a rail. Latency about 250 ps at tt (seven stages), so it
+    would not shorten the delay either. Prototype netlists in build/p2 (not kept).
+    Also tried and dropped on the way: ga biased from its own output (x1) and the trim resistor only (the
+    chain after x1 then has a narrow vdcc window at slow, 30 to 80 mV, and the loop limit-cycles with a 10 ns
+    period); feedback from x5 with 200 kohm (the chain rings as an oscillator through it); 600 kohm feedback
+    from out (rings at slow_cold, 0.9 V swing).
+
+19. **The kit's rhigh loads a 3.5 GHz node.** The rhigh model lumps half of a resistor's substrate capacitance
+    at each terminal, about 8 fF per Mohm at each end at w = 0.5 um (an ac check: 19 fF for a 1.2 Mohm piece, half at each end).
+    Drawn as rhigh, the prototype of note 18 loses its output at tt: 1.2 and 3.6 Mohm put about 9 + 28 fF directly on ga
+    (the DC loop's time constant goes from about 8 to 77 ns and vdcc runs to VDD); splitting each into a short
+    piece at ga (10 to 34 um) and the rest keeps the end capacitance under 1 fF but leaves a 30 to 100 kohm
+    shunt to a capacitive node, and since ga's own capacitance other than the coupling cap is only about 2 fF
+    (30 kohm at 3.5 GHz), cin_inn rises to 3.0 to 3.3 fF and the duty loop does not lock. A charge pump into
+    ga instead (min-size switches on x6 with 0.15u x 2u current limiters, the lower one starved by vdcc) keeps
+    cin at 1.1 to 1.9 fF and toggles at tt and slow, but with the amplifier's integrator it is a second
+    integrator in the loop: the duty wanders between 24 and 67 %. What this first stage needs before it can be
+    drawn: a Mohm-class DC path into ga with under 0.3 fF at ga (a MOS pseudo-resistor biased from a replica,
+    or a switched-capacitor resistor clocked by the buffer's own output), or a charge pump with a
+    proportional path (a zero) and the amplifier's gain lowered to match.
+
+20. **Delay spread: not reduced.** dcc_mm with two inv_2: sigma 2.18 ps over the eight tt samples (215.8 to
+    222.1 ps), as in note 14. Neither this round's committed circuit nor the prototype of note 18 (about 250 ps
+    of latency through seven stages) shortens the delay; the spread target (0.5 ps, aim 0.3) stays open. The
+    levers named in the brief (fewer, larger stages; centre-neutral trim) need a first stage strong enough to
+    drive a short chain, which is the slow-corner problem again.
