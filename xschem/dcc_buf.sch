@@ -16,7 +16,7 @@ First stage, a DC-coupled crossing detector on both inputs (node b, in phase wit
   b is pulled up by MP2 (gate inn) and by the d-mirror of MN1 (gate inp); it is pulled down by MN2 (gate inn) and by the
   a-mirror of MP1 (gate inp). At the crossing inp = inn the pull-up Ip(cm) + In(cm) meets the pull-down In(cm) + Ip(cm),
   for any common mode and corner, so both edges of b come from the pair's crossings (PMOS side at low vring, both at high vring).
-Chain b -> n2 -> n3 -> n4 -> out: four inverters, P/N 2, fanout about 2 into the 14 fF load.
+Chain b -> n2 -> n3 -> n4 -> out: four inverters, P/N 2, fanout about 2 into about 20 fF (two inv_2 gates, the fo TG, wire).
 Trim: MTMA is a second a-mirror branch through MTN (gate vdcc); vdcc up adds pull-down to b, so b's pulses get shorter at
   both ends (a threshold shift of the crossing comparison, which leaves the pulse centre in place); out duty falls with vdcc.
 Loop: out and its complement n4 through transmission-gate RC filters (fo, fob) into a class-AB inverter error amplifier:
