@@ -234,12 +234,12 @@ C {sg13g2_pr/cap_cmim.sym} 900 2240 0 0 {name=CFB model=cap_cmim w=3e-6 l=3e-6 m
 T {complement filter C} 840 2290 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 2210 0 0 {name=l135 lab=fob}
 C {lab_pin.sym} 900 2270 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2240 0 0 {name=MEQB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sleep: fob to VSS (filters equalised)} 1140 2290 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2240 0 0 {name=MEQB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sleep: fob to VDD (fo at VSS): shorted at wake, the two filters share charge to VDD/2, their locked level} 1140 2290 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2210 0 0 {name=l137 lab=fob}
-C {lab_pin.sym} 1180 2240 0 0 {name=l138 lab=enb}
-C {lab_pin.sym} 1220 2270 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 1220 2240 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 1180 2240 0 0 {name=l138 lab=en}
+C {lab_pin.sym} 1220 2270 0 0 {name=l139 lab=VDD}
+C {lab_pin.sym} 1220 2240 0 0 {name=l140 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2580 0 0 {name=MPA l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {EA, inverter on fo into the diode inverter z; each device split in length (1u at the rail, 2x wider one above it): a self-cascode, gain about 50; 1 um2 at the rail for a few mV of offset} -60 2630 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2550 0 0 {name=l141 lab=VDD}
@@ -304,11 +304,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 3090 0 0 {name=MPOC l=1u w=2u ng=1 m=1 model=sg
 T {EA, mirror, cascode half} -60 3140 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 3060 0 0 {name=l217 lab=po}
 C {lab_pin.sym} -20 3090 0 0 {name=l218 lab=z}
-C {lab_pin.sym} 20 3120 0 0 {name=l219 lab=vdcc}
+C {lab_pin.sym} 20 3120 0 0 {name=l219 lab=va}
 C {lab_pin.sym} 20 3090 0 0 {name=l220 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2920 0 0 {name=MNO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {EA, mirror of z, cascode half} 240 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 2890 0 0 {name=l165 lab=vdcc}
+C {lab_pin.sym} 320 2890 0 0 {name=l165 lab=va}
 C {lab_pin.sym} 280 2920 0 0 {name=l166 lab=z}
 C {lab_pin.sym} 320 2950 0 0 {name=l167 lab=no}
 C {lab_pin.sym} 320 2920 0 0 {name=l168 lab=VSS}
@@ -328,11 +328,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 3090 0 0 {name=MPBC l=1u w=2u ng=1 m=1 model=
 T {EA, inverter on fob, cascode half} 540 3140 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 3060 0 0 {name=l225 lab=pb}
 C {lab_pin.sym} 580 3090 0 0 {name=l226 lab=fob}
-C {lab_pin.sym} 620 3120 0 0 {name=l227 lab=vdcc}
+C {lab_pin.sym} 620 3120 0 0 {name=l227 lab=va}
 C {lab_pin.sym} 620 3090 0 0 {name=l228 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2920 0 0 {name=MNB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {EA, inverter on fob, cascode half} 840 2970 0 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 2890 0 0 {name=l173 lab=vdcc}
+C {lab_pin.sym} 920 2890 0 0 {name=l173 lab=va}
 C {lab_pin.sym} 880 2920 0 0 {name=l174 lab=fob}
 C {lab_pin.sym} 920 2950 0 0 {name=l175 lab=nb}
 C {lab_pin.sym} 920 2920 0 0 {name=l176 lab=VSS}
@@ -362,15 +362,107 @@ C {lab_pin.sym} 920 3230 0 0 {name=l185 lab=vk}
 C {lab_pin.sym} 880 3260 0 0 {name=l186 lab=enb}
 C {lab_pin.sym} 920 3290 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 920 3260 0 0 {name=l188 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3260 0 0 {name=MTVN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {wake: vk joins vdcc (TG)} 1140 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3260 0 0 {name=MTVN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wake: vk joins vdcc (TG); 2u/4u: both sides sit near VDD/2, where a 0.3u pair took 10 ns to share}  1140 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 3230 0 0 {name=l189 lab=vk}
 C {lab_pin.sym} 1180 3260 0 0 {name=l190 lab=en}
 C {lab_pin.sym} 1220 3290 0 0 {name=l191 lab=vdcc}
 C {lab_pin.sym} 1220 3260 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3260 0 0 {name=MTVP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3260 0 0 {name=MTVP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {wake: vk joins vdcc (TG, PMOS side)} 1440 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 3230 0 0 {name=l193 lab=vk}
 C {lab_pin.sym} 1480 3260 0 0 {name=l194 lab=enb}
 C {lab_pin.sym} 1520 3290 0 0 {name=l195 lab=vdcc}
 C {lab_pin.sym} 1520 3260 0 0 {name=l196 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MAP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {activity pump: charges CAS to VDD while n4 is low (out high); 0.6u: full charge in half a period at tt} -60 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3570 0 0 {name=l301 lab=VDD}
+C {lab_pin.sym} -20 3600 0 0 {name=l302 lab=n4}
+C {lab_pin.sym} 20 3630 0 0 {name=l303 lab=cas}
+C {lab_pin.sym} 20 3600 0 0 {name=l304 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MAN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {activity pump: dumps CAS into ch while n4 is high: one packet per output period, none while out is static} 240 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 3570 0 0 {name=l305 lab=cas}
+C {lab_pin.sym} 280 3600 0 0 {name=l306 lab=n4}
+C {lab_pin.sym} 320 3630 0 0 {name=l307 lab=ch}
+C {lab_pin.sym} 320 3600 0 0 {name=l308 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 3600 0 0 {name=CAS model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+T {pump C, about 7 fF: a fifth of CAH; a packet is 0.2 V, so ch needs three packets to reach the 0.4 V trip, and a static out (one packet) never trips it} 540 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 600 3570 0 0 {name=l309 lab=cas}
+C {lab_pin.sym} 600 3630 0 0 {name=l310 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 3600 0 0 {name=CAH model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {hold C, about 32 fF: a static out (ring parked) moves at most one packet} 840 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 900 3570 0 0 {name=l311 lab=ch}
+C {lab_pin.sym} 900 3630 0 0 {name=l312 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=MAR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sleep: ch to VSS (the loop waits for the ring at every wake)} 1140 3650 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 3570 0 0 {name=l313 lab=ch}
+C {lab_pin.sym} 1180 3600 0 0 {name=l314 lab=enb}
+C {lab_pin.sym} 1220 3630 0 0 {name=l315 lab=VSS}
+C {lab_pin.sym} 1220 3600 0 0 {name=l316 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3940 0 0 {name=MA1P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {detector inverter: ch -> actb; 0.15u/0.6u trips near 0.4 V} -60 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3910 0 0 {name=l317 lab=VDD}
+C {lab_pin.sym} -20 3940 0 0 {name=l318 lab=ch}
+C {lab_pin.sym} 20 3970 0 0 {name=l319 lab=actb}
+C {lab_pin.sym} 20 3940 0 0 {name=l320 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3940 0 0 {name=MA1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {detector inverter} 240 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 3910 0 0 {name=l321 lab=actb}
+C {lab_pin.sym} 280 3940 0 0 {name=l322 lab=ch}
+C {lab_pin.sym} 320 3970 0 0 {name=l323 lab=VSS}
+C {lab_pin.sym} 320 3940 0 0 {name=l324 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3940 0 0 {name=MA2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {act buffer: drives the filter TGs and the short} 540 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 3910 0 0 {name=l325 lab=VDD}
+C {lab_pin.sym} 580 3940 0 0 {name=l326 lab=actb}
+C {lab_pin.sym} 620 3970 0 0 {name=l327 lab=act}
+C {lab_pin.sym} 620 3940 0 0 {name=l328 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3940 0 0 {name=MA2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {act buffer} 840 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 3910 0 0 {name=l329 lab=act}
+C {lab_pin.sym} 880 3940 0 0 {name=l330 lab=actb}
+C {lab_pin.sym} 920 3970 0 0 {name=l331 lab=VSS}
+C {lab_pin.sym} 920 3940 0 0 {name=l332 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3940 0 0 {name=MQN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fo-fob short, NMOS side, two in series (gates en and actb): on only between en and act, so the filters share charge to VDD/2 and the amplifier sees no error until the ring has run three periods} 1140 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 3910 0 0 {name=l333 lab=fo}
+C {lab_pin.sym} 1180 3940 0 0 {name=l334 lab=actb}
+C {lab_pin.sym} 1220 3970 0 0 {name=l335 lab=qn}
+C {lab_pin.sym} 1220 3940 0 0 {name=l336 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3940 0 0 {name=MQP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fo-fob short, PMOS side (gates enb and act, in series): VDD/2 is mid-rail} 1440 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 3910 0 0 {name=l337 lab=fo}
+C {lab_pin.sym} 1480 3940 0 0 {name=l338 lab=act}
+C {lab_pin.sym} 1520 3970 0 0 {name=l339 lab=qp}
+C {lab_pin.sym} 1520 3940 0 0 {name=l340 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3940 0 0 {name=MQN2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fo-fob short, NMOS series device, gate en (off in sleep, when fo and fob are preset apart)} 1740 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 3910 0 0 {name=l341 lab=qn}
+C {lab_pin.sym} 1780 3940 0 0 {name=l342 lab=en}
+C {lab_pin.sym} 1820 3970 0 0 {name=l343 lab=fob}
+C {lab_pin.sym} 1820 3940 0 0 {name=l344 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3940 0 0 {name=MQP2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fo-fob short, PMOS series device, gate enb} 2040 3990 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 3910 0 0 {name=l345 lab=qp}
+C {lab_pin.sym} 2080 3940 0 0 {name=l346 lab=enb}
+C {lab_pin.sym} 2120 3970 0 0 {name=l347 lab=fob}
+C {lab_pin.sym} 2120 3940 0 0 {name=l348 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4280 0 0 {name=MAT l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {activity pump, PMOS half of the transfer (gate out, low while n4 is high): MAN alone stops near 0.45 V on ch (its threshold with body effect)} -60 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 4250 0 0 {name=l349 lab=ch}
+C {lab_pin.sym} -20 4280 0 0 {name=l350 lab=out}
+C {lab_pin.sym} 20 4310 0 0 {name=l351 lab=cas}
+C {lab_pin.sym} 20 4280 0 0 {name=l352 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4280 0 0 {name=MOTN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {amplifier output switch (va to vdcc), on from act: until the ring runs and the filters have met, vdcc holds its wake preset} 240 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 4250 0 0 {name=l353 lab=va}
+C {lab_pin.sym} 280 4280 0 0 {name=l354 lab=act}
+C {lab_pin.sym} 320 4310 0 0 {name=l355 lab=vdcc}
+C {lab_pin.sym} 320 4280 0 0 {name=l356 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4280 0 0 {name=MOTP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {amplifier output switch, PMOS side (vdcc mid-rail); about 4 kohm with MOTN, a zero far above the crossover} 540 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 4250 0 0 {name=l357 lab=va}
+C {lab_pin.sym} 580 4280 0 0 {name=l358 lab=actb}
+C {lab_pin.sym} 620 4310 0 0 {name=l359 lab=vdcc}
+C {lab_pin.sym} 620 4280 0 0 {name=l360 lab=VDD}
