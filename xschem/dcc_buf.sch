@@ -23,9 +23,12 @@ Loop: out and its complement n4 through transmission-gate RC filters (fo, fob) i
   i(vdcc) = gm (fo - fob) (fo through the diode-connected inverter MPD/MND and the mirror MPO/MNO, fob through MPB/MNB direct);
   CVA + CVB integrate it (the dominant pole).
 Sleep (en = 0): header MHS and footers MFS, MFE off; ps, sf, a, d, b at VSS (so n2 high, n3 low, n4 high, out low);
-  filters cut from out and n4 and equalised at VSS; vdcc held at VDD, vk at VSS. No static path with the ring parked at 0.
-Wake: vk joins vdcc (MTVN/MTVP): equal caps share charge, vdcc starts at VDD/2, near its working point; the filters start
-  together from VSS, so the error amplifier sees the true error from the first nanosecond.} -500 -1000 0 0 0 0.25 0.25 {}
+  filters cut from out and n4, fo at VSS and fob at VDD; vdcc held at VDD, vk at VSS; ch at VSS. No static path with the ring parked.
+Wake: vk joins vdcc (MTVN/MTVP): equal caps share charge, vdcc starts at VDD/2, near its working point. Until act the loop waits for the ring
+  (parked at wake for 2 to 5 ns, out static): fo and fob are shorted (MQN/MQN2, MQP/MQP2: they share to mid-rail, and a static out moves
+  no error into them) and the amplifier output va is cut from vdcc (MOTN/MOTP). act: a switched-capacitor pump (CAS into CAH, one
+  packet per output period, switches on n4 and out) trips MA1 after about three periods of a running output; a static out moves one packet.
+  From act the filters and the amplifier run as in the locked loop.} -500 -1000 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {enable inverter: static, min size} -60 250 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=VDD}
