@@ -345,12 +345,12 @@ C {lab_pin.sym} 920 3060 0 0 {name=l229 lab=nb}
 C {lab_pin.sym} 880 3090 0 0 {name=l230 lab=fob}
 C {lab_pin.sym} 920 3120 0 0 {name=l231 lab=sea}
 C {lab_pin.sym} 920 3090 0 0 {name=l232 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 3260 0 0 {name=CVA model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-T {integrator, 215 fF (with CVB 430 fF): loop crossover 10 to 40 MHz over the corners} -60 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3260 0 0 {name=CVA model=cap_cmim w=12.3e-6 l=12.3e-6 m=1 spiceprefix=X}
+T {integrator, 226 fF (with CVB 430 fF): loop crossover 10 to 40 MHz over the corners; 12.3 um, 5 % more than CVB, so the wake preset is 0.52 VDD (0.63 V at tt, where vdcc locks at 0.58 to 0.66 V)} -60 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 3230 0 0 {name=l177 lab=vdcc}
 C {lab_pin.sym} 0 3290 0 0 {name=l178 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 3260 0 0 {name=CVB model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-T {integrator, second half: at VSS in sleep, joins vdcc at wake (charge sharing to VDD/2)} 240 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 3260 0 0 {name=CVB model=cap_cmim w=11.7e-6 l=11.7e-6 m=1 spiceprefix=X}
+T {integrator, second half (11.7 um): at VSS in sleep, joins vdcc at wake (charge sharing to 0.52 VDD)} 240 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 3230 0 0 {name=l179 lab=vk}
 C {lab_pin.sym} 300 3290 0 0 {name=l180 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3260 0 0 {name=MVD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
