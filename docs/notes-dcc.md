@@ -248,3 +248,50 @@ CPU-s a corner, dcc_ol about 5 CPU-s a corner.
     of latency through seven stages) shortens the delay; the spread target (0.5 ps, aim 0.3) stays open. The
     levers named in the brief (fewer, larger stages; centre-neutral trim) need a first stage strong enough to
     drive a short chain, which is the slow-corner problem again.
+
+## Third round (branch blk-dcc2): the wake in the whole circuit (F5, R6)
+
+What the whole circuit showed (carrier at tt, the lead's run): the DCC outputs started at 24 to 30 % duty and were
+still at 27 to 31 % 30 ns after en; the selector passed nothing for 9 to 20 ns. Reproduced on a block deck of this
+branch, `benches/dcc_wake.sp` (bench `dcc_wake` in benches/dcc.toml): a ring-like pair that behaves as the ring
+does around a burst (vring at VSS in a long sleep, decaying with 12 ns in a short one, rising with 0.5 ns at en;
+the ring parked, ph_r[k] = 0 and ph_r[k+4] = vring, until run 2.5 ns after en; then 3.5 GHz from its parked
+state), two buffers (the pair straight, as xdcc0..3, and swapped, as xdcc4..7), each into two inv_2; a long sleep,
+a 50 ns burst, a sleep of four reference periods (9.143 ns), a 40 ns burst. Figures per buffer and burst: the wake
+(en to the end of the last pulse whose duty is outside 48..52 % or whose centre is more than 1 deg from its final
+place), the narrowest high or low pulse from en + 3 ns, the final duty and phase.
+
+21. **The loop integrated the parked ring.** While the ring is parked (2.3 to 4.6 ns after en, R6), out is static
+    (low in buffers 0..3, high in 4..7). The filters were connected at en and the amplifier ran, so vdcc moved by
+    0.1 to 0.2 V before the first ring edge; the loop (about 4 ns of time constant, filters 2 ns) then overshot:
+    buffer A went from 48 % to 91 % duty (a 9 % low pulse) and back in 15 ns. The preset of vdcc was slow as well:
+    the 0.3u/0.6u vk-vdcc TG sits near mid-rail (both ends at VDD/2) and took about 10 ns to share the charge.
+    dcc_wake at tt, first circuit of this round (d537552): wake 18.65 ns (A) and 13.36 ns (B), narrowest pulse
+    9.0 %; `build/signoff/wk0`.
+22. **Attempt: hold the filters at VSS until the ring runs.** An activity signal act (below) connected the filters:
+    the two filters then charged from VSS together for about 6 ns and the amplifier, far from its mid-rail
+    common mode, read a false error: duty drifted to 53.5 %. The first pump (an NMOS transfer from CAS into ch)
+    stopped at ch = 0.46 V (its threshold with body effect) and act came 7 ns after run. Run `build/signoff/wk1`
+    and a waveform deck in build/wkdbg (not kept).
+23. **Attempt: filters connected from en, shorted until act.** A short between fo and fob carries the filters'
+    current while out is static (VDD over 2 x 40 kohm, 12 to 15 uA): with a 5 to 20 kohm short, fo and fob sat
+    70 to 240 mV apart during the parked time. With the filters cut and shorted instead, they shared to 0.34 V
+    (the amplifier's gate capacitance, 4.5 um2 a side, larger than CFO, and inverted on the PMOS side at VSS), where
+    the class-AB amplifier is not balanced: vdcc ran 60 mV in 3 ns (duty 68 %).
+24. **Committed: the loop waits for the ring, from a mid-rail start.**
+    - act: a switched-capacitor activity pump; CAS (2 x 2 um, about 7 fF) is charged from VDD while n4 is low and
+      dumped into CAH (4.5 x 4.5 um, about 32 fF) while n4 is high, through a transmission gate (MAN on n4, MAT on
+      out), one 0.2 V packet per output period; MA1 (0.15u/0.6u, trip near 0.4 V) flips after three packets. A
+      static out moves at most one packet, so a parked ring never arms the loop. ch is at VSS in sleep.
+    - In sleep fo is at VSS and fob at VDD; from en to act a strong series short (MQN/MQN2 1.2u, MQP/MQP2 2.4u, gates
+      en and actb) holds them together near mid-rail, and the amplifier's output va is cut from vdcc (MOTN/MOTP).
+      The filters run from en, so their common mode is near VDD/2 when act rises.
+    - vk-vdcc TG 2u/4u (the preset now completes within 1 ns); integrator halves 12.3 and 11.7 um, preset 0.52 VDD.
+    Added 17 devices (pump 7, short 4, output switch 2, act inverters 4); load on n4 1.2 um of gate more, on out
+    0.6 um more (equal on all eight). Power at tt 333 to 338 uA (was 325 to 330).
+25. **What limits the wake now.** At tt, low swing, the preset (0.62 V) is 40 mV under the lock point (0.66 V) where
+    duty moves about 1.5 % per 10 mV: out runs at 56 % when act rises, and the loop takes about 8 ns from act to
+    bring it inside 48..52 % with the centre within 1 deg. At act the amplifier's output node (at a rail while cut,
+    about 5 fF) moves vdcc by 15 to 25 mV. The levers for the next round: a preset that tracks the lock point over
+    process (a diode-connected replica of the trim branch in place of the charge sharing), a shorter hold (two
+    packets), and va precharged to vdcc while cut.
