@@ -24,7 +24,7 @@ Loop: out and its complement n4 through transmission-gate RC filters (fo, fob) i
   CVA + CVB integrate it (the dominant pole).
 Sleep (en = 0): header MHS and footers MFS, MFE off; ps, sf, a, d, b at VSS (so n2 high, n3 low, n4 high, out low);
   filters cut from out and n4, fo at VSS and fob at VDD; vdcc held at VDD, vk at VSS; ch at VSS. No static path with the ring parked.
-Wake: vk joins vdcc (MTVN/MTVP): equal caps share charge, vdcc starts at VDD/2, near its working point. Until act the loop waits for the ring
+Wake: vk joins vdcc (MTVN/MTVP, with MTWN/MTWP until act): the caps share charge, vdcc starts at 0.52 VDD, near its working point. Until act the loop waits for the ring
   (parked at wake for 2 to 5 ns, out static): fo and fob are shorted (MQN/MQN2, MQP/MQP2: they share to mid-rail, and a static out moves
   no error into them) and the amplifier output va is cut from vdcc (MOTN/MOTP). act: a switched-capacitor pump (CAS into CAH, one
   packet per output period, switches on n4 and out) trips MA1 after about three periods of a running output; a static out moves one packet.
@@ -365,13 +365,13 @@ C {lab_pin.sym} 920 3230 0 0 {name=l185 lab=vk}
 C {lab_pin.sym} 880 3260 0 0 {name=l186 lab=enb}
 C {lab_pin.sym} 920 3290 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 920 3260 0 0 {name=l188 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3260 0 0 {name=MTVN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {wake: vk joins vdcc (TG); 2u/4u: both sides sit near VDD/2, where a 0.3u pair took 10 ns to share}  1140 3310 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3260 0 0 {name=MTVN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vk joins vdcc (TG) from en: 0.3u/0.6u, some 50 to 100 kohm at mid-rail, so CVB sits behind a resistor: a lead-lag that the loop's phase margin relies on (with 2u/4u here the fast_cold overshoot rose from 13 to 23.5 %)} 1140 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 3230 0 0 {name=l189 lab=vk}
 C {lab_pin.sym} 1180 3260 0 0 {name=l190 lab=en}
 C {lab_pin.sym} 1220 3290 0 0 {name=l191 lab=vdcc}
 C {lab_pin.sym} 1220 3260 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3260 0 0 {name=MTVP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3260 0 0 {name=MTVP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {wake: vk joins vdcc (TG, PMOS side)} 1440 3310 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 3230 0 0 {name=l193 lab=vk}
 C {lab_pin.sym} 1480 3260 0 0 {name=l194 lab=enb}
@@ -457,15 +457,39 @@ C {lab_pin.sym} 20 4250 0 0 {name=l349 lab=ch}
 C {lab_pin.sym} -20 4280 0 0 {name=l350 lab=out}
 C {lab_pin.sym} 20 4310 0 0 {name=l351 lab=cas}
 C {lab_pin.sym} 20 4280 0 0 {name=l352 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4280 0 0 {name=MOTN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4280 0 0 {name=MOTN l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {amplifier output switch (va to vdcc), on from act: until the ring runs and the filters have met, vdcc holds its wake preset} 240 4330 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 4250 0 0 {name=l353 lab=va}
 C {lab_pin.sym} 280 4280 0 0 {name=l354 lab=act}
 C {lab_pin.sym} 320 4310 0 0 {name=l355 lab=vdcc}
 C {lab_pin.sym} 320 4280 0 0 {name=l356 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 4280 0 0 {name=MOTP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {amplifier output switch, PMOS side (vdcc mid-rail); about 4 kohm with MOTN, a zero far above the crossover} 540 4330 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4280 0 0 {name=MOTP l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {amplifier output switch, PMOS side (vdcc mid-rail); 2.4u/4.8u, a few kohm at mid-rail, small beside the loop's own lead-lag (MTVN/MTVP with CVB)} 540 4330 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 4250 0 0 {name=l357 lab=va}
 C {lab_pin.sym} 580 4280 0 0 {name=l358 lab=actb}
 C {lab_pin.sym} 620 4310 0 0 {name=l359 lab=vdcc}
 C {lab_pin.sym} 620 4280 0 0 {name=l360 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4280 0 0 {name=MTWN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast preset path, vk to vdcc, on only from en to act (series gates en and actb): the charge sharing completes within 1 ns (the 0.3u TG alone took 10 ns), then the slow TG alone keeps the loop's lead-lag} 840 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 4250 0 0 {name=l361 lab=vk}
+C {lab_pin.sym} 880 4280 0 0 {name=l362 lab=en}
+C {lab_pin.sym} 920 4310 0 0 {name=l363 lab=wn}
+C {lab_pin.sym} 920 4280 0 0 {name=l364 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4280 0 0 {name=MTWN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast preset path, NMOS, gate actb} 1140 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 4250 0 0 {name=l365 lab=wn}
+C {lab_pin.sym} 1180 4280 0 0 {name=l366 lab=actb}
+C {lab_pin.sym} 1220 4310 0 0 {name=l367 lab=vdcc}
+C {lab_pin.sym} 1220 4280 0 0 {name=l368 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4280 0 0 {name=MTWP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast preset path, PMOS, gate enb (mid-rail: both sides)} 1440 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 4250 0 0 {name=l369 lab=vk}
+C {lab_pin.sym} 1480 4280 0 0 {name=l370 lab=enb}
+C {lab_pin.sym} 1520 4310 0 0 {name=l371 lab=wp}
+C {lab_pin.sym} 1520 4280 0 0 {name=l372 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4280 0 0 {name=MTWP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast preset path, PMOS, gate act} 1740 4330 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 4250 0 0 {name=l373 lab=wp}
+C {lab_pin.sym} 1780 4280 0 0 {name=l374 lab=act}
+C {lab_pin.sym} 1820 4310 0 0 {name=l375 lab=vdcc}
+C {lab_pin.sym} 1820 4280 0 0 {name=l376 lab=VDD}
