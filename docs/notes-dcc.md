@@ -295,3 +295,10 @@ place), the narrowest high or low pulse from en + 3 ns, the final duty and phase
     about 5 fF) moves vdcc by 15 to 25 mV. The levers for the next round: a preset that tracks the lock point over
     process (a diode-connected replica of the trim branch in place of the charge sharing), a shorter hold (two
     packets), and va precharged to vdcc while cut.
+26. **The slow preset TG was part of the loop's compensation.** Widening MTVN/MTVP to 2u/4u (for a fast preset)
+    raised the overshoot of the 49 to 51 % step at fast_cold from 13.0 to 23.5 % (dcc, `build/signoff/dcc3_final`;
+    vdcc's step unchanged, 37 mV). The 0.3u/0.6u TG is some 50 to 100 kohm at mid-rail, so CVB sat behind a
+    resistor: a lead-lag on the integrator that added phase near the crossover. Fix: the 0.3u/0.6u TG stays the
+    permanent path and a wide series pair (MTWN1/MTWN2 4u, MTWP1/MTWP2 8u, gates en with actb, enb with act) shares
+    the charge only from en to act: 10.7 % at fast_cold (`build/signoff/dcc5_fc`), wake at tt 10.9 ns
+    (`build/signoff/wk8`). A wider amplifier output switch (2.4u/4.8u in place of 0.6u/1.2u) alone gave 21.6 %.
