@@ -14,6 +14,8 @@
 *   minw_<x><n>_pct  the narrowest high or low pulse of out, in % of a period, from en + 3 ns on
 *   duty_<x><n>_pct  the final duty (last 8 periods); phase_<x><n>_deg the final centre against the pair's
 * and wake_ns (the worst of the four) and minw_pct (the narrowest of the four).
+* The sequence times are fixed; vsw (ring swing), trun (release after en, 2.3 to 4.6 ns by R6), taur and tauf may
+* be set with signoff --at.
 * A burst where out misses a period after en + 3 ns prints no figure for it and says so.
 .option method=trap
 .param vlo={vdd > 1.25 ? 0.6 : (vdd > 1.15 ? 0.75 : 0.9)}
@@ -35,6 +37,8 @@ bsp sp 0 v = v(run)*v(vr)/2*(1 + v(x))
 bsn sn 0 v = v(run)*v(vr)/2*(1 - v(x)) + (1 - v(run))*v(vr)
 rsp sp p 2k
 rsn sn n 2k
+* trun for the control section (the phase origin of each burst)
+vtrun trn 0 {trun}
 ven enr 0 pwl(0 0 {ten1} 0 {ten1+50p} {vdd} {toff1} {vdd} {toff1+50p} 0 {ten2} 0 {ten2+50p} {vdd})
 xben en enr vdd 0 sg13g2_buf_1
 xa vddd 0 en p n outa dcc_buf
@@ -45,7 +49,7 @@ xlb1 lb1 outb vdd 0 sg13g2_inv_2
 xlb2 lb2 outb vdd 0 sg13g2_inv_2
 .control
 set num_threads=1
-save v(outa) v(outb) v(xa.vdcc) v(xb.vdcc) v(vdd) v(p) v(n) v(run)
+save v(outa) v(outb) v(xa.vdcc) v(xb.vdcc) v(vdd) v(p) v(n) v(run) v(trn)
 tran 5p 104.2n
 let vh = v(vdd)[0]/2
 let tp = 1/3.5e9
@@ -56,8 +60,8 @@ let ten[0] = 5n
 let ten[1] = 64.143n
 let tend[0] = 55n
 let tend[1] = 104.143n
-let trs[0] = 5n + 2.5n
-let trs[1] = 64.143n + 2.5n
+let trs[0] = 5n + v(trn)[0]
+let trs[1] = 64.143n + v(trn)[0]
 let wworst = -1
 let mworst = 100
 let allok = 1

@@ -302,3 +302,37 @@ place), the narrowest high or low pulse from en + 3 ns, the final duty and phase
     permanent path and a wide series pair (MTWN1/MTWN2 4u, MTWP1/MTWP2 8u, gates en with actb, enb with act) shares
     the charge only from en to act: 10.7 % at fast_cold (`build/signoff/dcc5_fc`), wake at tt 10.9 ns
     (`build/signoff/wk8`). A wider amplifier output switch (2.4u/4.8u in place of 0.6u/1.2u) alone gave 21.6 %.
+
+### Results, third round (schematic, commit 8b28b85; two inv_2 on out)
+
+dcc_wake (long sleep and a sleep of four reference periods, buffers A and B; worst of the four wakes, narrowest
+pulse of the four; target wake <= 15 ns, pulse >= 35 %):
+
+| dcc_wake | tt | fast | fast_cold | run |
+|---|---|---|---|---|
+| low end of the swing (0.75 V tt, 0.6 V fast): wake_ns / minw_pct | 10.9 / 44.4 | 8.2 / 44.1 | 4.0 / 48.1 | wk8 (tt), wk9f |
+| high end (0.95 V tt, 0.75 V fast): wake_ns / minw_pct | 5.1 / 47.6 | 12.2 / 45.7 | 4.6 / 48.5 | wk9h, wk9fh |
+| run 4.6 ns after en (the latest release, R6), low end: wake_ns / minw_pct | 12.8 / 43.4 | not run | not run | wk9r, wk9r2 |
+| final duty, % (A and B, both bursts) | 50.30 | 50.46 | 50.45 | |
+| before this round (d537552), low end, tt: wake_ns / minw_pct | 18.65 / 9.0 | | | wk0 |
+
+Runs under build/signoff/<run>. The two sleeps give the same wake within 0.01 ns (the buffer is reset in
+either; what differs, vring's start, is over before the ring is released). The slow corners were not run
+(no lock there, notes 9 to 20).
+
+| dcc (both swings) | tt | fast | fast_cold | target |
+|---|---|---|---|---|
+| overshoot_pct (worse swing) | 0.6 | 4.4 | 10.7 | <= 25 |
+| duty at 50/49/51 % (low swing) | 50.35/50.39/50.43 | 50.47/50.51/50.40 | 50.48/50.45/50.42 | 48..52 |
+| duty at 50/49/51 % (high swing) | 50.21/49.95/50.79 | 50.44/50.33/50.65 | 50.46/50.47/50.46 | 48..52 |
+| vdcc at lock, V (low/high) | 0.66/0.58 | 0.59/0.56 | 0.67/0.65 | 0.15..VDD-0.15 |
+| settle_ns (low/high) | 10.4/3.5 | 5.7/10.3 | 1/1 | <= 35 |
+| idd_ua (low/high) | 333/338 | 446/436 | 445/435 | 500 at tt |
+| idd_sleep_ua | 0.0019 | 0.110 | 0.0026 | <= 0.25 |
+| cin_inn_ff (low/high) | 1.25/1.18 | 1.42/1.40 | 1.497/1.45 | <= 1.5 |
+
+Runs: `dcc6` (tt, fast), `dcc5_fc` (fast_cold). dcc_mm (tt, 8 samples, `dcc6_mm`): duty 50.06..50.57 % (every
+sample in 48..52), delay sigma 2.16 ps (219.2..225.3 ps; the 0.3 ps row stays missed, note 20), loop offset sigma
+2.68 mV. The planted fault (tests/faults/dcc_swap_inputs.patch, remade for this schematic) makes dcc print no
+overshoot_pct at tt, fast and fast_cold (`build/fault4/build/signoff/fault`). Device count 60 -> 81.
+Cost: dcc_wake about 90 CPU-s a corner (one 104 ns run, two buffers).
