@@ -287,7 +287,7 @@ place), the narrowest high or low pulse from en + 3 ns, the final duty and phase
       en and actb) holds them together near mid-rail, and the amplifier's output va is cut from vdcc (MOTN/MOTP).
       The filters run from en, so their common mode is near VDD/2 when act rises.
     - vk-vdcc TG 2u/4u (the preset now completes within 1 ns); integrator halves 12.3 and 11.7 um, preset 0.52 VDD.
-    Added 17 devices (pump 7, short 4, output switch 2, act inverters 4); load on n4 1.2 um of gate more, on out
+    Added 16 devices (pump 6 with its caps and reset, short 4, output switch 2, act inverters 4; note 26 adds 4); load on n4 1.2 um of gate more, on out
     0.6 um more (equal on all eight). Power at tt 333 to 338 uA (was 325 to 330).
 25. **What limits the wake now.** At tt, low swing, the preset (0.62 V) is 40 mV under the lock point (0.66 V) where
     duty moves about 1.5 % per 10 mV: out runs at 56 % when act rises, and the loop takes about 8 ns from act to
@@ -334,5 +334,11 @@ either; what differs, vring's start, is over before the ring is released). The s
 Runs: `dcc6` (tt, fast), `dcc5_fc` (fast_cold). dcc_mm (tt, 8 samples, `dcc6_mm`): duty 50.06..50.57 % (every
 sample in 48..52), delay sigma 2.16 ps (219.2..225.3 ps; the 0.3 ps row stays missed, note 20), loop offset sigma
 2.68 mV. The planted fault (tests/faults/dcc_swap_inputs.patch, remade for this schematic) makes dcc print no
-overshoot_pct at tt, fast and fast_cold (`build/fault4/build/signoff/fault`). Device count 60 -> 81.
+overshoot_pct at tt, fast and fast_cold (`build/fault4/build/signoff/fault`). Device count 60 -> 80.
 Cost: dcc_wake about 90 CPU-s a corner (one 104 ns run, two buffers).
+Slow corners: dcc_wake at slow and slow_cold (`build/signoff/wk9s`) prints no figures: out does not toggle at the
+end of either burst, as in dcc (notes 9 to 20). With out static, act never rises, so vdcc stays at its preset
+rather than running to a rail; the slow corners still need the faster first stage of note 19.
+Open: the 0.3 ps delay spread (2.16 ps); the slow corners; cin_inn at fast_cold, 1.497 fF against 1.5 fF; the
+wake margin at tt (10.9 ns, 12.8 ns with the latest release) and at fast, high swing (12.2 ns), set by the
+preset's distance from the lock point (note 25).
