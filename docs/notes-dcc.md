@@ -286,7 +286,8 @@ place), the narrowest high or low pulse from en + 3 ns, the final duty and phase
     - In sleep fo is at VSS and fob at VDD; from en to act a strong series short (MQN/MQN2 1.2u, MQP/MQP2 2.4u, gates
       en and actb) holds them together near mid-rail, and the amplifier's output va is cut from vdcc (MOTN/MOTP).
       The filters run from en, so their common mode is near VDD/2 when act rises.
-    - vk-vdcc TG 2u/4u (the preset now completes within 1 ns); integrator halves 12.3 and 11.7 um, preset 0.52 VDD.
+    - vk-vdcc TG 2u/4u (the preset completes within 1 ns; replaced by a path used only until act, note 26);
+      integrator halves 12.3 and 11.7 um, preset 0.52 VDD.
     Added 16 devices (pump 6 with its caps and reset, short 4, output switch 2, act inverters 4; note 26 adds 4); load on n4 1.2 um of gate more, on out
     0.6 um more (equal on all eight). Power at tt 333 to 338 uA (was 325 to 330).
 25. **What limits the wake now.** At tt, low swing, the preset (0.62 V) is 40 mV under the lock point (0.66 V) where
