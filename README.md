@@ -32,24 +32,24 @@ estimate are not built yet (`signoff/pending`).
 ## Results
 
 <!-- results:begin -->
-Schematic simulations, sign-off run of commit 36498c4 (clean clone, .ci/run, 2026-12-19). Worst figure of each row at each corner; mismatch rows: worst of the eight fixed-seed samples at tt. [x]: printed by a run whose bench then exited non-zero (a failed check), so the sign-off did not take it. - : no figure.
+Schematic simulations, sign-off run of commit 9b40e1f (clean clone, .ci/run, 2026-12-20, 3879 s). Worst figure of each row at each corner; mismatch rows: worst of the eight fixed-seed samples at tt. [x]: printed by a run whose bench then exited non-zero (a failed check), so the sign-off did not take it. - : no figure.
 
 | row | limit | tt | slow | slow_cold | fast | fast_cold | mismatch |
 |---|---|---|---|---|---|---|---|
-| function_tt | <= 100 ppm | 0.247 |  |  |  |  |  |
-| function | <= 100 ppm | 0.247 | - | - | 0.626 | 3.465e+05 (miss) |  |
-| drive | >= 90 % | 105.2 | 109.8 | - | 105.1 | 106.3 |  |
-| phase | <= 6 deg | 1.546 | - | - | 16.69 (miss) | - |  |
-| phase_mismatch | <= 6 deg |  |  |  |  |  | 13.12 (miss) |
-| duty | >= 48 and <= 52 % | 49.41 | 29.39 (miss) | - | 49.46 | 47.16 (miss) |  |
-| duty_mismatch | >= 48 and <= 52 % |  |  |  |  |  | 46.28 (miss) |
-| wake | <= 60 ns | 22.96 | - | - | 13.42 | 100.3 (miss) |  |
-| sleep | <= 10 uA | 0.1047 | 0.1125 | - | 1.718 | 0.1031 |  |
-| power | <= 24 mW | 7.604 |  |  |  |  |  |
-| range_low | <= 3.15 GHz | [1.774] | [1.142] | - | 2.677 | 2.503 |  |
-| range_high | >= 3.85 GHz | [4.558] | [2.979] (miss) | - | 6.464 | 6.491 |  |
-| medium_step | <= 1 % | [0.5458] | [0.3603] | - | 0.7623 | 0.7511 |  |
-| startup | <= 20 ns | [2.864] | [6.202] | - | 1.425 | 2.012 |  |
+| function_tt | <= 100 ppm | 18.73 |  |  |  |  |  |
+| function | <= 100 ppm | 18.73 | - | - | 2.996e+05 (miss) | 48.75 |  |
+| drive | >= 90 % | 103.4 | - | - | 102.3 | 104.4 |  |
+| phase | <= 6 deg | 1.836 | - | - | 1.285 | 1.105 |  |
+| phase_mismatch | <= 6 deg |  |  |  |  |  | [9.517] (miss) |
+| duty | >= 48 and <= 52 % | 49.42 | - | - | 49.6 | 50.28 |  |
+| duty_mismatch | >= 48 and <= 52 % |  |  |  |  |  | [47.7] (miss) |
+| wake | <= 60 ns | 13.84 | - | - | 14.19 | 13.82 |  |
+| sleep | <= 10 uA | 0.1041 | 0.1119 | 0.03783 | 1.717 | 0.1061 |  |
+| power | <= 24 mW | 7.617 |  |  |  |  |  |
+| range_low | <= 3.15 GHz | [1.772] | [1.157] | - | [2.673] | [2.498] |  |
+| range_high | >= 3.85 GHz | [4.533] | [2.974] (miss) | - | [6.414] | [6.442] |  |
+| medium_step | <= 1 % | [0.5534] | - | - | [0.7738] | [0.7671] |  |
+| startup | <= 20 ns | - | - | - | - | - |  |
 | dcc_stable | <= 25 % | 17.38 | - | - | 4.328 | 3.893 |  |
 | model_agree | <= 3 % | - | - | - | - | - |  |
 | calibration | <= 3 us | - | - | - | - | - |  |
@@ -62,21 +62,21 @@ Schematic simulations, sign-off run of commit 36498c4 (clean clone, .ci/run, 202
 <!-- results:end -->
 
 Written by `docs/results.py` from the sign-off run named in its first line. The commit after
-that run changed the sleep deck's start (from 0 V, since its operating point did not converge at
-slow_cold: 0.038 uA there by `signoff sim`), the runner's retry message, which had voided the
-carrier runs at slow_cold and tt sample 4, and the docs and pending list; `docs/range.png` and
-`docs/phase-duty.png` are plotted from the same run by `docs/plots.py`. `docs/datasheet.md`
-has the pins, the operation and the same table, and `docs/design-notes.md` the design failures met
-and the go/no-go analysis of the slow corners.
+that run changed only the docs and the reasons in the pending list (figures from that run, and the
+whole-circuit runs of the later block rounds, design note 39). `docs/range.png` and
+`docs/phase-duty.png` are from an earlier run of the same circuit (commit 36498c4) by `docs/plots.py`.
+`docs/datasheet.md` has the pins, the operation and the same table, `docs/design-notes.md` the design
+failures met and the go/no-go analysis of the slow corners, and `docs/review.md` the review table.
 
 ## Use
 
 Two commands do all set-up (Python packages from `requirements.txt`, netlists from the xschem
 schematics):
 
-- `make carrier`: the main job. Runs the calibration search on the transistors, then the whole
-  circuit from rest at the end code, at the typical corner, and prints every figure, the phase of
-  each of the eight selects (`phase_sel0_deg` .. `phase_sel7_deg`) and the duty of each buffer.
+- `make carrier`: the main job. In one ngspice session on the whole circuit at the typical corner:
+  the calibration search with the code changed while the ring runs, then a sleep and a wake from
+  rest at each end code, and prints every figure, the phase of each of the eight selects
+  (`phase_sel0_deg` .. `phase_sel7_deg`), the duty of each buffer and the run's CPU cost.
 - `make test`: the tests. The unit tests of the measurement code (pytest), then the whole sign-off,
   `signoff run signoff/gamutphase.toml`, which prints `signoff/pending` first.
 
@@ -86,13 +86,15 @@ locked limits. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN
 item that failed is listed, with its figure and reason, in `signoff/pending`.
 
 Other targets: `make unit` (pytest only), `make wake-sweep` (en moved across one reference period in
-8 steps at every corner; recorded in `docs/wake-sweep.txt`, not run in CI), `make netlist`.
+8 steps at every corner; recorded in `docs/wake-sweep.txt`, not run in CI), `make crossed` (each
+block's shortest bench at the crossed corners of `benches/crossed.toml`; its record in
+`docs/crossed-corners.txt`, not run in CI), `make netlist`.
 
 ## Files
 
 `xschem/` leaf schematics (the sources, edited as schematics) · `spice/` ring, core,
 gamutphase · `benches/` decks and command benches · `gamutphase/` product code: `measure.py`
-(the measurement definitions), `search.py` (the calibration search rule), `runner.py`,
-`fixture.py` · `signoff/` the configuration, the locked limits (an unchanged copy) and `pending` ·
+(the measurement definitions), `search.py` (the calibration search rule), `runner.py` (ngspice
+in pipe mode), `fixture.py`, `chip.py` (the whole circuit in one session) · `signoff/` the configuration, the locked limits (an unchanged copy) and `pending` ·
 `tests/` unit tests, `cases/` (own inputs), `faults/` (planted bugs) · `docs/` datasheet, design
 notes, review table, plots.

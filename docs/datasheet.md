@@ -34,24 +34,24 @@ built yet).
 ## Figures
 
 <!-- results:begin -->
-Schematic simulations, sign-off run of commit 36498c4 (clean clone, .ci/run, 2026-12-19). Worst figure of each row at each corner; mismatch rows: worst of the eight fixed-seed samples at tt. [x]: printed by a run whose bench then exited non-zero (a failed check), so the sign-off did not take it. - : no figure.
+Schematic simulations, sign-off run of commit 9b40e1f (clean clone, .ci/run, 2026-12-20, 3879 s). Worst figure of each row at each corner; mismatch rows: worst of the eight fixed-seed samples at tt. [x]: printed by a run whose bench then exited non-zero (a failed check), so the sign-off did not take it. - : no figure.
 
 | row | limit | tt | slow | slow_cold | fast | fast_cold | mismatch |
 |---|---|---|---|---|---|---|---|
-| function_tt | <= 100 ppm | 0.247 |  |  |  |  |  |
-| function | <= 100 ppm | 0.247 | - | - | 0.626 | 3.465e+05 (miss) |  |
-| drive | >= 90 % | 105.2 | 109.8 | - | 105.1 | 106.3 |  |
-| phase | <= 6 deg | 1.546 | - | - | 16.69 (miss) | - |  |
-| phase_mismatch | <= 6 deg |  |  |  |  |  | 13.12 (miss) |
-| duty | >= 48 and <= 52 % | 49.41 | 29.39 (miss) | - | 49.46 | 47.16 (miss) |  |
-| duty_mismatch | >= 48 and <= 52 % |  |  |  |  |  | 46.28 (miss) |
-| wake | <= 60 ns | 22.96 | - | - | 13.42 | 100.3 (miss) |  |
-| sleep | <= 10 uA | 0.1047 | 0.1125 | - | 1.718 | 0.1031 |  |
-| power | <= 24 mW | 7.604 |  |  |  |  |  |
-| range_low | <= 3.15 GHz | [1.774] | [1.142] | - | 2.677 | 2.503 |  |
-| range_high | >= 3.85 GHz | [4.558] | [2.979] (miss) | - | 6.464 | 6.491 |  |
-| medium_step | <= 1 % | [0.5458] | [0.3603] | - | 0.7623 | 0.7511 |  |
-| startup | <= 20 ns | [2.864] | [6.202] | - | 1.425 | 2.012 |  |
+| function_tt | <= 100 ppm | 18.73 |  |  |  |  |  |
+| function | <= 100 ppm | 18.73 | - | - | 2.996e+05 (miss) | 48.75 |  |
+| drive | >= 90 % | 103.4 | - | - | 102.3 | 104.4 |  |
+| phase | <= 6 deg | 1.836 | - | - | 1.285 | 1.105 |  |
+| phase_mismatch | <= 6 deg |  |  |  |  |  | [9.517] (miss) |
+| duty | >= 48 and <= 52 % | 49.42 | - | - | 49.6 | 50.28 |  |
+| duty_mismatch | >= 48 and <= 52 % |  |  |  |  |  | [47.7] (miss) |
+| wake | <= 60 ns | 13.84 | - | - | 14.19 | 13.82 |  |
+| sleep | <= 10 uA | 0.1041 | 0.1119 | 0.03783 | 1.717 | 0.1061 |  |
+| power | <= 24 mW | 7.617 |  |  |  |  |  |
+| range_low | <= 3.15 GHz | [1.772] | [1.157] | - | [2.673] | [2.498] |  |
+| range_high | >= 3.85 GHz | [4.533] | [2.974] (miss) | - | [6.414] | [6.442] |  |
+| medium_step | <= 1 % | [0.5534] | - | - | [0.7738] | [0.7671] |  |
+| startup | <= 20 ns | - | - | - | - | - |  |
 | dcc_stable | <= 25 % | 17.38 | - | - | 4.328 | 3.893 |  |
 | model_agree | <= 3 % | - | - | - | - | - |  |
 | calibration | <= 3 us | - | - | - | - | - |  |

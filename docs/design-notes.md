@@ -236,11 +236,12 @@ commit 3bb409e (the first circuit); a1 on the first circuit with the selector gr
 
 The three block groups (ring, bank and injection; duty-correction buffer; selector, prescaler and
 driver) were redesigned on side branches for the corners and mismatch, each with its own block
-benches (`benches/ring.toml`, `benches/dcc.toml`, `benches/sel.toml` there). The branches are kept in
-this repository's history (merge commits that take none of their files); their notes, with every
-attempt and its run, are `docs/notes-ring.md`, `docs/notes-dcc.md` and `docs/notes-sel.md` on those
-commits. The whole circuit of this commit is still the first circuit: with each new block in it the
-function row fails at tt (notes 33 to 35), and `function_tt` must hold.
+benches (`benches/ring.toml`, `benches/dcc.toml`, `benches/sel.toml` there). The branches are kept
+in this repository's history (one merge, of the integration branch int8, that takes none of their
+files); their notes, with every attempt and its run, are `docs/notes-ring.md`, `docs/notes-dcc.md`
+and `docs/notes-sel.md` on those commits. The whole circuit of this commit is still the first
+circuit: with one new block alone in it the function row or the phase row fails at tt (notes 33 and
+34), and the three together, which lock at tt and fast, cost twice the CI time (note 39).
 
 33. **New DCC in the whole circuit: the wake takes 30 ns and the second code's lock window reads the
     settling.** The DC-coupled crossing detector (DCC branch at 7b90d2b: both edges from the crossings
@@ -307,3 +308,23 @@ function row fails at tt (notes 33 to 35), and `function_tt` must hold.
     sleep alike, no pulse narrower than 43 % of a period after the first 3 ns; dcc overshoot 0.6 /
     4.4 / 10.7 % at tt / fast / fast_cold; duty 50.06 to 50.57 % in the eight tt samples; fault
     caught at those three corners; slow corners still without output.
+39. **The three later rounds together lock at tt and fast, at twice the cost.** The whole circuit
+    with the ring's second round (7525840), the selector's second (e786cc8) and the DCC's third
+    (a3f0e82), kept in this history as the merge of branch int8; carrier at tt and at fast
+    (`signoff sim ... carrier --corner tt` and `--corner fast`, `--samples 0`, runs c8tt and c8fast,
+    machine shared with other runs), schematic:
+
+    | corner | end codes (e) | lock ppm | phase deg | duty % | wake ns | power mW | CPU-min |
+    |---|---|---|---|---|---|---|---|
+    | tt | 54 (+0.69 %), 52 (-0.26 %) | 0.27, 13.1 | 1.47, 1.28 | 50.37..50.43 | 16.5 | 15.4 | 35.2 |
+    | fast | 23 (+0.67 %), 22 (-0.02 %) | 0.40, 17.4 | 1.66, 1.28 | 50.39..50.55 | 21.8 | 19.2 | 36.4 |
+
+    At fast the first circuit read 16.7 deg (not locked). div8 exact in every settled stretch, the
+    select after the wake on sel = 3 within 2.1 deg of sel = 0. Not run yet: slow, slow_cold,
+    fast_cold, the mismatch samples, range, sleep, dcc. Why this commit does not take it: 6.1 to
+    6.5 CPU-s a simulated ns (first circuit 3.6): about 36 CPU-minutes a carrier point, so the
+    sign-off would need about 80 minutes on 8 cores, against CI's 45 (and its own 120 on a slower
+    machine of the same kind); the DCC (80 MOS x 8) and the selector (259 MOS) doubled the
+    devices. Next: fewer devices in the DCC's activity detector and the selector's units, a
+    shorter sleep bench (about 12.5 CPU-minutes a corner on the first circuit), then the other
+    corners and the samples.
