@@ -114,7 +114,6 @@ def locked_run(chip, code, hold_ns, found):
     if "lock" in run:
         run["lock_ppm"] = run.pop("lock")[0]
     figure("swing_pct", lambda: m.swing_pct(*data["v(out)"], vdd, *window))
-    figure("sel0_lag_deg", lambda: ch.lag_deg(out_edges, edges[0], *window))
     ti, current = data["vdut#branch"]
     keep = (ti >= window[0]) & (ti <= window[1])
     run["power_mw"] = -np.trapezoid(current[keep], ti[keep]) / (window[1] - window[0]) * vdd * 1e3
@@ -124,6 +123,8 @@ def locked_run(chip, code, hold_ns, found):
         print(f"carrier: code {code}: no phase or duty figure: lock_ppm is "
               f"{run.get('lock_ppm', 'not measured')} over the 16 periods before the sweep (not locked)", file=sys.stderr)
         return run
+    # the F14 reference: how far out lags ph0 at sel = 0, only where the ring is locked
+    figure("sel0_lag_deg", lambda: ch.lag_deg(out_edges, edges[0], *window))
     steady = list(range(i_sweep - 8, i_sweep))
     figure("phases", lambda: [m.carrier_phase(*data["v(out)"], mid, refs, i_sweep + 2 * k + 1) for k in range(8)])
     if "phases" in run:
@@ -188,8 +189,10 @@ def main():
     print(f"power_mw = {runs[0]['power_mw']:.3f}")
     print(f"search_trials = {len(ring.cache)}")
     print(f"sel_wake_lag_deg = {wake_lag:.2f}")
-    if "sel0_lag_deg" in runs[0]:
-        print(f"sel0_lag_deg = {runs[0]['sel0_lag_deg']:.2f}")
+    # F14's reference lag from the worst code's run, or the other's where only that one locked
+    reference = next((run["sel0_lag_deg"] for run in runs if "sel0_lag_deg" in run), None)
+    if reference is not None:
+        print(f"sel0_lag_deg = {reference:.2f}")
     print(f"search_ns = {(search_end - t_en) * 1e9:.1f}")
     print(f"div8_intervals_checked = {checked}")
     if not isinstance(bad, str):
@@ -197,9 +200,12 @@ def main():
     print(f"simulated_ns = {sim_ns:.1f}")
     print(f"cost_cpu_min = {cpu_s / 60:.2f}")
     print(f"cost_cpu_s_per_ns = {cpu_s / sim_ns:.3f}")
-    if "sel0_lag_deg" in runs[0] and abs(float(m.wrap180(wake_lag - runs[0]["sel0_lag_deg"]))) > 22.5:
+    if reference is None:
+        raise m.MeasureError(f"the select after the wake on sel = {SEARCH_SEL} cannot be checked: no locked run "
+                             "gives out's lag behind ph0 at sel = 0")
+    if abs(float(m.wrap180(wake_lag - reference))) > 22.5:
         raise m.MeasureError(f"after the wake on sel = {SEARCH_SEL}, out lags ph{SEARCH_SEL} by {wake_lag:.1f} deg, "
-                             f"against {runs[0]['sel0_lag_deg']:.1f} deg behind ph0 at sel = 0: it follows another phase")
+                             f"against {reference:.1f} deg behind ph0 at sel = 0: it follows another phase")
     if isinstance(bad, str):
         raise m.MeasureError(f"div8 during the search: {bad}")
     if bad:
