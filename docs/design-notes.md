@@ -328,3 +328,12 @@ circuit: with one new block alone in it the function row or the phase row fails 
     devices. Next: fewer devices in the DCC's activity detector and the selector's units, a
     shorter sleep bench (about 12.5 CPU-minutes a corner on the first circuit), then the other
     corners and the samples.
+40. **F14 judged against an unlocked run.** In the sign-off run of 9b40e1f, tt samples 4 and 8 were
+    refused with "out lags ph3 by 192.7 deg, against 56.9 deg behind ph0 at sel = 0": the worst
+    code's run had not locked (529 ppm), so its lag behind ph0 meant nothing, and where that run
+    gave no lag at all the check was skipped. Fix (commit after that run): the reference lag is taken
+    only from a locked run, the worst code's or else the other's, and with no locked run the bench
+    fails and says the select could not be checked. Not re-run in a whole sign-off; a carrier run at
+    tt was started on the fixed bench at the stop. Also open from that run: tt sample 1 had only two
+    div8 intervals inside the trials' settled stretches (tt: 8), one miscounted; the stretches run from
+    a trial's settled window to the next code change, which the bench's short trials leave brief.
