@@ -333,7 +333,8 @@ circuit: with one new block alone in it the function row or the phase row fails 
     code's run had not locked (529 ppm), so its lag behind ph0 meant nothing, and where that run
     gave no lag at all the check was skipped. Fix (commit after that run): the reference lag is taken
     only from a locked run, the worst code's or else the other's, and with no locked run the bench
-    fails and says the select could not be checked. Not re-run in a whole sign-off; a carrier run at
-    tt was started on the fixed bench at the stop. Also open from that run: tt sample 1 had only two
+    fails and says the select could not be checked. Not re-run in a whole sign-off; carrier at tt
+    on the fixed bench (run fin, `signoff sim ... carrier --corner tt --samples 0`) gave the same
+    figures as the sign-off run (18.7 ppm, 1.84 deg, 13.8 ns, 7.62 mW) and exited 0. Also open from that run: tt sample 1 had only two
     div8 intervals inside the trials' settled stretches (tt: 8), one miscounted; the stretches run from
     a trial's settled window to the next code change, which the bench's short trials leave brief.
