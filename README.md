@@ -6,7 +6,8 @@ transmitter of an industrial wireless sensor chip, in IHP SG13G2 (sg13_lv MOS, 1
 eighth subharmonic of a 437.5 MHz reference; eight duty-cycle-correction buffers square its
 phases; a two-level 8:1 selector picks one, a tapered driver feeds the PA gate (250 fF), and a
 TSPC /8 prescaler gives the calibration logic its count. It wakes, locks and sleeps around every
-burst.
+burst. A stored code locks only while VDD and temperature stay close to those of its search, so
+the search is run again before a burst whenever either may have moved since.
 
 ```
  refclk ---> [injgen] --inj_p/inj_n, run--> +------------------ core ------------------+
@@ -60,6 +61,10 @@ Schematic simulations, sign-off run of commit 9b40e1f (clean clone, .ci/run, 202
 | route | <= 0 count | - |  |  |  |  |  |
 | phase_noise | <= 5 deg | - | - | - | - | - |  |
 <!-- results:end -->
+
+Phase is the phase of the carrier's fundamental over a whole reference period. Single carrier
+cycles move about it within each reference period with the injection, and are not held to 6
+degrees.
 
 Written by `docs/results.py` from the sign-off run named in its first line. The commit after
 that run changed only the docs and the reasons in the pending list (figures from that run, and the

@@ -28,7 +28,9 @@ built yet).
    a bit when the count is 128 or less (`gamutphase/search.py`).
 3. Burst: en = 1, inj_en = 1 at the stored code; run rises at the end of the first injection pulse
    one reference period after en, the ring starts from its parked state in phase with the
-   injection, and the eight phases settle; sel picks the phase.
+   injection, and the eight phases settle; sel picks the phase. A stored code locks only while
+   VDD and temperature stay close to those of its search, so the search is run again before a
+   burst whenever either may have moved since.
 4. Back to sleep at any time.
 
 ## Figures
@@ -62,6 +64,10 @@ Schematic simulations, sign-off run of commit 9b40e1f (clean clone, .ci/run, 202
 | route | <= 0 count | - |  |  |  |  |  |
 | phase_noise | <= 5 deg | - | - | - | - | - |  |
 <!-- results:end -->
+
+Phase is the phase of the carrier's fundamental over a whole reference period. Single carrier
+cycles move about it within each reference period with the injection, and are not held to 6
+degrees.
 
 ## Plots
 
